@@ -6,11 +6,15 @@ PINS_c2_1 := --pin A:INPUT --pin B:INPUT --pin Y:OUTPUT
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/tt/interlockcells__tt_025C_1v80.lib build/lib/ss/interlockcells__ss_100C_1v60.lib
+LIB_TT := lib/interlockcells__tt_025C_1v80.lib
 
-.PHONY: all venv cells lef-commit pending test signoff clean
+.PHONY: all venv cells lef-commit extract lib lib-commit verilog verilog-commit bench pending test signoff clean
 
-all: cells
-	@$(PYTHON) -m interlockcells.summary $(CELLS)
+all: cells bench
+	@$(PYTHON) -m interlockcells.summary $(CELLS) --versus
 
 venv: .venv/.installed
 
@@ -31,12 +35,40 @@ build/lef/%.lef: build/gds/%.gds interlockcells/views/lef.py
 lef-commit: $(LEF)
 	cp $(LEF) lef/
 
+# CHARACTERISATION
+extract: $(NETLISTS)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/interlockcells.toml $*
+
+lib: $(LIBS) verilog
+
+$(LIBS) &: $(NETLISTS) $(LEF) interlockcells/characterise/*.py interlockcells/views/liberty.py | venv
+	$(PYTHON) -m interlockcells.characterise $(CELLS)
+
+lib-commit: $(LIBS)
+	cp $(LIBS) lib/
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/%.v $(LIB_TT) interlockcells/views/specify.py | venv
+	$(PYTHON) -m interlockcells.views.specify $(LIB_TT) cells/$*.v $@
+
+verilog-commit: $(VERILOG)
+	cp $(VERILOG) cells/
+
+# BENCHES
+bench: cells | venv
+	signoff extract signoff/interlockcells.toml c2_1 sky130_fd_sc_hd__maj3_1
+	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt
+	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
+
 # TESTS AND SIGN-OFF
 pending:
 	@echo "== signoff/pending (open items) =="
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: venv cells pending
+test: venv cells lib pending
 	$(PYTEST) -q
 	signoff run signoff/interlockcells.toml
 

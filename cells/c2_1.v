@@ -1,4 +1,4 @@
-// Two-input C-element: Y follows A when A equals B, else holds.
+// Two-input C-element: Y follows A when A equals B, else holds; specify from Liberty by interlockcells.views.specify.
 `timescale 1ns / 1ps
 `celldefine
 module c2_1 (
@@ -10,17 +10,27 @@ module c2_1 (
     inout  VPB,
     inout  VNB
 );
-    reg state;
+    reg state;                          // x at power-up, as a statetable has no initial state
 
-    initial state = 1'b0;
-
+    // An unknown input gives x only where its two values would give different outputs.
     always @(A or B) begin
         if (A === B && (A === 1'b0 || A === 1'b1))
             state = A;
-        else if (A !== B && (A === 1'bx || B === 1'bx || A === 1'bz || B === 1'bz))
+        else if (A === 1'b0 || A === 1'b1) begin
+            if (B !== 1'b0 && B !== 1'b1 && state !== A)
+                state = 1'bx;
+        end else if (B === 1'b0 || B === 1'b1) begin
+            if (state !== B)
+                state = 1'bx;
+        end else
             state = 1'bx;
     end
 
     assign Y = state;
+
+    specify
+        (A => Y) = (0.195, 0.245);
+        (B => Y) = (0.195, 0.245);
+    endspecify
 endmodule
 `endcelldefine

@@ -89,10 +89,12 @@ Findings
        it. Each leakage-driven figure is taken once more at a tenfold lower
        gmin to show that it does not move.
      - ``[spice] options`` in ``signoff/interlockcells.toml`` sets gmin to
-       1e-15 S for every simulation. The figures at 1e-16 S are pending with
-       the hold benches (``interlockcells:spec:hold_c2_1`` and the other hold
-       rows), the Liberty leakage (``interlockcells:arcs:run``) and the
-       pulse generator's timeout (``interlockcells:spec:pulsegen_*``).
+       1e-15 S for every simulation, the characteriser's included. ``make
+       lib`` takes every Liberty leakage state of c2_1 once more at 1e-16 S
+       and writes both to ``build/characterise/leakage_gmin.txt``. The
+       figures at 1e-16 S were 0.55% lower at most (see the characterisation
+       note). The hold and timeout figures at 1e-16 S are pending with their
+       benches (``library:gmin:tenfold``).
    * - 6
      - A C-element's leakage depends on what it stores (maj3_1 fed back at
        A = 1, B = 0, ss 100 C leaks 7.4 pA storing 0 and 14.8 pA storing 1),
@@ -100,8 +102,9 @@ Findings
      - moderate
      - Liberty gives leakage for every reachable pair of input state and
        stored state, with the stored output in ``when``.
-     - Pending. ``interlockcells:liberty:run``, ``library:liberty:c2_1`` and
-       ``interlockcells:arcs:run``, which come with the characteriser.
+     - The Liberty of c2_1 gives six leakage states at tt and ss, one for
+       each stable pair of A, B and Y. signoff's arcs check simulates them
+       again and passes (``make test``).
    * - 7
      - The sky130hd platform's PLACE_DENSITY of 0.60 is below the block's 70%
        utilisation, so global placement reports GPL-0302 and picks a density
@@ -121,6 +124,47 @@ Findings
        W must be caught by it.
      - Pending. The extraction check comes with the PCell sweeps, and its
        fault with ``library:fault:fet_fingers``.
+
+Review of the plan changes after the first landing
+--------------------------------------------------
+
+The plan changes after the first landing were reviewed once more, with five
+findings (numbered 9 to 13). All five were taken into the plan and the work
+items. This table gives what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Finding
+     - Test or run
+   * - 9
+     - With its filter sources on VPWR, mutex2_1's bypass fault may stay
+       under the 10% overlap limit.
+     - Pending with mutex2_1 (``library:fault:mutex2_1_bypass``).
+   * - 10
+     - The input edge into a hold kicks c2_1's ``x`` by 7 to 10.5% of 0.4 V
+       for about a microsecond, so the drift window starts 20 us after it.
+     - Pending with the hold benches (``interlockcells:spec:hold_c2_1``).
+   * - 11
+     - A model that starts at Y = 0 lets a block pass with its reset
+       unconnected.
+     - ``cells/c2_1.v`` starts at x, and ``tests/test_verilog_models.py``
+       checks that Y is x until A equals B. The block's run with reset held
+       inactive is pending with the block (``library:block:pipeline``).
+   * - 12
+     - The sketched fold of the c2 family has no li1 channel for the n1 to n2
+       link at 5 sites.
+     - Pending with the c2 family (``library:area:c2_1``).
+   * - 13
+     - c2p_1 cannot hold Y = 1 at AB = 01, so a fixed list of holding
+       vectors fails it.
+     - The characteriser derives holding pairs from the statetable
+       (``interlockcells/characterise/function.py``), and
+       ``tests/test_characterise.py`` checks that an input taking part only
+       in the rise has no fall arc and that A = 0 holds no Y = 1. The hold
+       benches are pending.
 
 Second review of the plan
 -------------------------

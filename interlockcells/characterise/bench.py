@@ -1,0 +1,192 @@
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from interlockcells.characterise.corners import ROOT, Corner, corner, deck_header, spice_options
+
+BENCHES = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNS = ROOT / "build" / "bench"
+
+# sky130 model cards need the HSPICE compatibility mode, as in signoff's own runs
+SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|failed!|interrupted|aborted|timestep too small|no such (vector|variable)"
+    r"|checkvalid|unable to open|could not find a valid|is not a valid .* line|undefined parameter",
+    re.I,
+)
+
+
+class BenchError(RuntimeError):
+    """A bench run that failed or printed less than it must."""
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    cells: tuple[str, ...]
+    figures: tuple[str, ...]
+
+    @property
+    def deck(self) -> Path:
+        return BENCHES / f"{self.name}.sp"
+
+
+@dataclass(frozen=True)
+class Result:
+    bench: str
+    label: str
+    deck: Path  # the runnable copy in the run folder
+    figures: dict[str, float]
+
+
+VERSUS_MAJ3 = Bench(
+    "versus_maj3",
+    ("c2_1", "sky130_fd_sc_hd__maj3_1"),
+    (
+        "c2_delay_ns",
+        "maj3_delay_ns",
+        "delay_ratio",
+        "c2_energy_fj",
+        "maj3_energy_fj",
+        "energy_ratio",
+        "c2_leakage_pw",
+        "maj3_leakage_pw",
+        "leakage_ratio",
+    ),
+)
+KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3,)}
+
+
+def point(name: str, vdd: float | None = None) -> Corner:
+    """A corner of the limits file, at its own supply or at another one."""
+    base = corner(name)
+    return base if vdd is None else dataclasses.replace(base, vdd=vdd)
+
+
+def run_folder(bench: Bench, where: Corner, runs: Path = RUNS) -> Path:
+    return Path(runs) / bench.name / where.label
+
+
+def write_deck(bench: Bench, where: Corner, folder: Path, extracted: Path = EXTRACTED, deck: Path | None = None) -> Path:
+    source = Path(deck or bench.deck)
+    try:
+        lines = source.read_text().split("\n")
+    except FileNotFoundError:
+        raise BenchError(f"{source.name}: deck not found at {source}") from None
+    if any(re.match(r"\s*\.lib\b", line, re.I) for line in lines):
+        raise BenchError(f"{source.name}: the deck loads models of its own; the header gives them")
+
+    includes = []
+    for cell in bench.cells:
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"{source.name}: no extracted netlist {netlist}; run signoff extract first")
+        includes.append(f'.include "{netlist}"')
+
+    # The last .param wins in ngspice, so the supply goes after the body.
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    text = "\n".join(
+        [
+            lines[0],
+            deck_header(where.process, where.temperature, spice_options()),
+            *includes,
+            *body,
+            f".param vdd={where.vdd:g}",
+            ".end",
+            "",
+        ]
+    )
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / source.name
+    copy.write_text(text)
+    return copy
+
+
+def simulate(deck: Path) -> tuple[str, str]:
+    """Run ngspice in batch mode in the deck's folder; return its output and error text."""
+    folder = deck.parent
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log, errors = folder / "run.log", folder / "run.err"
+    with log.open("w") as output, errors.open("w") as error_output:
+        done = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=output, stderr=error_output
+        )
+    if done.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    return log.read_text(errors="replace"), errors.read_text(errors="replace")
+
+
+def read_figures(output: str, deck_name: str, figures: tuple[str, ...], errors: str = "") -> dict[str, float]:
+    """Every 'name = number' line of a run, of which each figure in figures must appear exactly once."""
+    for line in (errors + "\n" + output).split("\n"):
+        if ERROR.search(line):
+            raise BenchError(f"{deck_name}: ngspice: {line.strip()}")
+
+    found: dict[str, list[float]] = {}
+    for line in output.split("\n"):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{deck_name}: unparsed value {word!r} for {name}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{deck_name}: {name} is {word}")
+        found.setdefault(name.lower(), []).append(value)
+
+    result = {}
+    for name in figures:
+        values = found.get(name.lower())
+        if not values:
+            raise BenchError(f"{deck_name}: no figure {name}")
+        if len(values) > 1:
+            raise BenchError(f"{deck_name}: {name} printed {len(values)} times")
+        result[name] = values[0]
+    return result
+
+
+def run(bench: Bench, where: Corner, runs: Path = RUNS, extracted: Path = EXTRACTED) -> Result:
+    folder = run_folder(bench, where, runs)
+    deck = write_deck(bench, where, folder, extracted)
+    output, errors = simulate(deck)
+    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
+
+
+def read_run(bench: Bench, where: Corner, runs: Path = RUNS) -> Result:
+    """The figures of a run that has already been made."""
+    folder = run_folder(bench, where, runs)
+    deck = folder / bench.deck.name
+    try:
+        output = (folder / "run.log").read_text(errors="replace")
+        errors = (folder / "run.err").read_text(errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{bench.deck.name}: no run at {folder}; make bench runs it") from None
+    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="Run a bench deck outside signoff and print its figures.")
+    parser.add_argument("bench", choices=sorted(KNOWN))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, help="supply in V, instead of the corner's")
+    arguments = parser.parse_args()
+
+    result = run(KNOWN[arguments.bench], point(arguments.corner, arguments.vdd))
+    print(f"{result.bench} at {result.label}: {result.deck.relative_to(ROOT)}")
+    for name, value in result.figures.items():
+        print(f"  {name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,4 @@
+kind = "cells"
+
+[spice]
+options = "reltol=1e-4"

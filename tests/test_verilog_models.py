@@ -1,0 +1,91 @@
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+from interlockcells.views.specify import model_text, path_delays, read_liberty
+
+ROOT = pathlib.Path(__file__).parents[1]
+MODEL = ROOT / "cells" / "c2_1.v"
+
+BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg A, B;
+    wire Y;
+    wire [1:0] tied = 2'b10;
+
+    c2_1 dut (.A(A), .B(B), .Y(Y), .VPWR(tied[1]), .VGND(tied[0]), .VPB(tied[1]), .VNB(tied[0]));
+
+    initial begin
+{steps}
+    end
+endmodule
+"""
+
+
+def simulate(tmp_path: pathlib.Path, vectors: list[str], model: pathlib.Path = MODEL, last: float = 10,
+             options: tuple[str, ...] = ()) -> list[str]:
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not on PATH"
+
+    # Y sampled 10 ns after power-up and each vector, and `last` ns after the final one
+    steps = ['        #10 $display("Y=%b", Y);']
+    for number, vector in enumerate(vectors, 1):
+        steps.append(f"        A = 1'b{vector[0]}; B = 1'b{vector[1]};")
+        steps.append(f'        #{last if number == len(vectors) else 10} $display("Y=%b", Y);')
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH.format(steps="\n".join(steps)))
+
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", *options, "-s", "bench", "-o", str(compiled), str(bench), str(model)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    return [line.removeprefix("Y=") for line in run.stdout.split() if line.startswith("Y=")]
+
+
+def test_starts_at_x(tmp_path):
+    assert simulate(tmp_path, [])[0] == "x"
+
+
+def test_holding_vectors_keep_power_up_x(tmp_path):
+    assert simulate(tmp_path, ["01", "10", "01"]) == ["x", "x", "x", "x"]
+
+
+def test_follows_a_when_inputs_agree(tmp_path):
+    assert simulate(tmp_path, ["00", "11", "00"]) == ["x", "0", "1", "0"]
+
+
+def test_holds_when_inputs_differ(tmp_path):
+    assert simulate(tmp_path, ["00", "10", "01", "11", "01", "10"]) == ["x", "0", "0", "0", "1", "1", "1"]
+
+
+@pytest.mark.parametrize("start, vector, expected", [
+    ("00", "x0", "0"),
+    ("00", "0x", "0"),
+    ("11", "x1", "1"),
+    ("11", "1z", "1"),
+    ("00", "x1", "x"),
+    ("00", "1x", "x"),
+    ("11", "x0", "x"),
+    ("11", "0z", "x"),
+    ("00", "xx", "x"),
+    ("11", "zx", "x"),
+])
+def test_unknown_input(tmp_path, start, vector, expected):
+    assert simulate(tmp_path, [start, vector])[-1] == expected
+
+
+def test_unknown_cleared_by_agreeing_inputs(tmp_path):
+    assert simulate(tmp_path, ["00", "xx", "10", "11"]) == ["x", "0", "x", "x", "1"]
+
+
+def test_specify_delays_in_ns(cases, tmp_path):
+    delays = path_delays(read_liberty(cases / "liberty" / "small.lib"), "c2_1")
+    model = tmp_path / "c2_1.v"
+    model.write_text(model_text(MODEL.read_text(), "c2_1", delays))
+
+    # B rises last (3.330 ns), A falls last (2.330 ns)
+    assert simulate(tmp_path, ["00", "10", "11"], model, 3.32, ("-gspecify",))[-1] == "0"
+    assert simulate(tmp_path, ["00", "10", "11"], model, 3.34, ("-gspecify",))[-1] == "1"
+    assert simulate(tmp_path, ["11", "10", "00"], model, 2.32, ("-gspecify",))[-1] == "1"
+    assert simulate(tmp_path, ["11", "10", "00"], model, 2.34, ("-gspecify",))[-1] == "0"

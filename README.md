@@ -18,8 +18,9 @@ The library also contains PCells for a fingered FET, a tap strip, a guard ring, 
 
 ```
 make venv     # once, makes the project venv
-make          # rebuilds every cell and its LEF, and prints a summary
-make test     # prints signoff/pending, runs pytest and signoff
+make          # rebuilds every cell and its LEF, runs versus_maj3, and prints c2_1 against maj3_1
+make lib      # characterises the extracted cells at tt and ss and writes Liberty and Verilog specify
+make test     # rebuilds cells and Liberty, prints signoff/pending, runs pytest and signoff
 ```
 
 `make test` runs `signoff run signoff/interlockcells.toml` on what it has just built and fails when signoff fails. signoff is a tool the project needs. It is installed on the machine and is not part of this repository.
@@ -50,8 +51,10 @@ The tools must be on PATH.
 | `interlockcells/cells/` | one layout generator for each cell family |
 | `cells/` | hand-written CDL schematic and Verilog model of each cell |
 | `lef/` | committed LEF of the cells and of the SITE `interlockdbl` |
-| `lib/` | committed Liberty (not built yet) |
-| `benches/` | ngspice testbenches for the specification's rows (not built yet) |
+| `interlockcells/characterise/` | the characteriser (statetables, deck writer, job runner, measurements) and the runner of benches outside signoff |
+| `interlockcells/views/` | LEF and Liberty writers, Verilog `specify` from Liberty |
+| `lib/` | committed Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) |
+| `benches/` | ngspice testbenches for the specification's rows (versus_maj3 so far) |
 | `block/` | the routed test pipeline (not built yet) |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest, with inputs the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
@@ -59,4 +62,4 @@ The tools must be on PATH.
 
 ## Status
 
-In this change c2_1 is drawn (7 sites, 17.52 um2) and passes drc, abutment, lvs, pex, lef, original and logic in signoff; see `doc/c2_1.rst`. The other cells, the Liberty, the testbenches and the routed block are not built yet, and every one of them is listed in `signoff/pending`.
+c2_1 is drawn (7 sites, 17.52 um2) and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst` and `doc/characterisation.rst`. Its Liberty is a statetable model characterised on the extracted netlist, and `cells/c2_1.v` takes its `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.75 times larger. The other cells, the hold and other benches and the routed block are not built yet, and every one of them is listed in `signoff/pending`.
