@@ -8,6 +8,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
+KIT_NETLISTS := build/extracted/sky130_fd_sc_hd__maj3_1.spice
 LIBS := build/lib/tt/interlockcells__tt_025C_1v80.lib build/lib/ss/interlockcells__ss_100C_1v60.lib
 LIB_TT := lib/interlockcells__tt_025C_1v80.lib
 
@@ -36,10 +37,13 @@ lef-commit: $(LEF)
 	cp $(LEF) lef/
 
 # CHARACTERISATION
-extract: $(NETLISTS)
+extract: $(NETLISTS) $(KIT_NETLISTS)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/interlockcells.toml $*
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/interlockcells.toml sky130_fd_sc_hd__$*
 
 lib: $(LIBS) verilog
 
@@ -58,8 +62,7 @@ verilog-commit: $(VERILOG)
 	cp $(VERILOG) cells/
 
 # BENCHES
-bench: cells | venv
-	signoff extract signoff/interlockcells.toml c2_1 sky130_fd_sc_hd__maj3_1
+bench: extract | venv
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
 
@@ -68,7 +71,7 @@ pending:
 	@echo "== signoff/pending (open items) =="
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: venv cells lib pending
+test: venv cells lib extract pending
 	$(PYTEST) -q
 	signoff run signoff/interlockcells.toml
 

@@ -124,15 +124,73 @@ met1 can't cross the rail. The 7-site floorplan keeps each bridge on one
 diffusion and every pin on at least two free met1 tracks. A denser c2_1 is still
 open and is listed in signoff/pending.
 
+Against maj3_1
+--------------
+
+``benches/versus_maj3.sp`` drives c2_1 and sky130_fd_sc_hd__maj3_1 with X fed
+back to C from the same A and B sources into 5 fF each, both as ``signoff
+extract`` writes them. Delay is the mean of the rise (A rising with B = 1)
+and the fall (A falling with B = 0) at 50%, energy is the supply energy of
+one cycle less the leakage of the states it passes through, and leakage is
+the mean over the six stable states. The figures below were printed by
+``signoff sim signoff/interlockcells.toml versus_maj3`` at each point on this
+change, and ``make`` prints the tt rows again from its own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - delay c2_1 / maj3_1 (ns)
+     - energy c2_1 / maj3_1 (fJ)
+     - leakage c2_1 / maj3_1 (pW)
+     - ratios (delay, energy, leakage)
+   * - tt 1.8 V 25 C
+     - 0.163 / 0.283
+     - 50.7 / 56.5
+     - 4.27 / 6.28
+     - 0.58, 0.90, 0.68
+   * - ss 1.6 V 100 C
+     - 0.261 / 0.475
+     - 40.1 / 44.9
+     - 8.93 / 10.3
+     - 0.55, 0.89, 0.87
+   * - tt 0.4 V 25 C
+     - 24 500 / 46 900
+     - 2.25 / 2.54
+     - 0.0080 / 0.0079
+     - 0.52, 0.89, 1.015
+   * - ss 0.4 V 100 C
+     - 6 370 / 11 900
+     - 2.15 / 2.38
+     - 1.49 / 1.72
+     - 0.54, 0.91, 0.87
+
+c2_1 is about twice as fast because both of its bridge paths conduct when A
+meets B, while in maj3_1 the two pairs that hold C still keep the old value,
+so only the A and B stack moves the storage node. maj3_1's output also
+carries its own C input. c2_1 misses the leakage row only at tt 0.4 V, by
+1.5%, where both cells leak about 8 fW and a run at a tenfold lower gmin
+moved the figures by about 8%, so the difference is within the solver's
+floor there. It stays on the pending list. c2_1 is 1.75 times larger (see
+above).
+
+The energy at tt 1.8 V was compared with C V^2 of the load and of the nodes
+that switch once a cycle, with gate, junction and wiring capacitance from
+the extracted netlist: 49.6 fJ by hand against 50.7 fJ from the bench for
+c2_1, and 58.2 against 56.5 fJ for maj3_1 (``tests/test_versus_maj3.py``).
+The bench's delay was compared with the Liberty interpolated at the bench's
+slew and load: 0.1628 ns against 0.1620 ns.
+
 Sign-off
 --------
 
 ``signoff run signoff/interlockcells.toml`` passes drc (the kit's KLayout
 deck and Magic's full rules, between the kit's taps), abutment (in rows with
 sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1 and
-sky130_fd_sc_hd__fill_1, above and below included), lvs, pex, lef, original
-and logic for c2_1. The height row is judged on the drawn bounding box, which
-holds the rails that overhang the cell edges, so it reads 5.92 um; it stays
-on the pending list with a reason that starts with 'tool:', and
-``tests/test_c2_1.py`` checks the outline at 5.44 um instead. Liberty and
-arcs come with the characteriser.
+sky130_fd_sc_hd__fill_1, above and below included), lvs, pex, lef,
+original, logic, liberty, arcs and rebuilt for c2_1 at tt and ss. The
+Liberty and its characterisation are described in the characterisation
+note. The height row is judged on the drawn bounding box, which holds the
+rails that overhang the cell edges, so it reads 5.92 um. It stays on the
+pending list with a reason that starts with 'tool:', and
+``tests/test_c2_1.py`` checks the outline at 5.44 um instead.

@@ -1,27 +1,18 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from interlockcells.characterise import ngspice
 from interlockcells.characterise.corners import ROOT, Corner, corner, deck_header, spice_options
 
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "bench"
 
-# sky130 model cards need the HSPICE compatibility mode, as in signoff's own runs
-SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
-
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-ERROR = re.compile(
-    r"^\s*(error|fatal)\b|failed!|interrupted|aborted|timestep too small|no such (vector|variable)"
-    r"|checkvalid|unable to open|could not find a valid|is not a valid .* line|undefined parameter",
-    re.I,
-)
 
 
 class BenchError(RuntimeError):
@@ -112,24 +103,17 @@ def write_deck(bench: Bench, where: Corner, folder: Path, extracted: Path = EXTR
 
 def simulate(deck: Path) -> tuple[str, str]:
     """Run ngspice in batch mode in the deck's folder; return its output and error text."""
-    folder = deck.parent
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    log, errors = folder / "run.log", folder / "run.err"
-    with log.open("w") as output, errors.open("w") as error_output:
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=output, stderr=error_output
-        )
-    if done.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
-    return log.read_text(errors="replace"), errors.read_text(errors="replace")
+    try:
+        return ngspice.run(deck)
+    except ngspice.SpiceError as error:
+        raise BenchError(f"{deck.name}: {error}") from None
 
 
 def read_figures(output: str, deck_name: str, figures: tuple[str, ...], errors: str = "") -> dict[str, float]:
     """Every 'name = number' line of a run, of which each figure in figures must appear exactly once."""
-    for line in (errors + "\n" + output).split("\n"):
-        if ERROR.search(line):
-            raise BenchError(f"{deck_name}: ngspice: {line.strip()}")
+    failed = ngspice.error_line(errors + "\n" + output)
+    if failed:
+        raise BenchError(f"{deck_name}: ngspice: {failed[1]}")
 
     found: dict[str, list[float]] = {}
     for line in output.split("\n"):

@@ -1,9 +1,10 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from interlockcells.characterise import ngspice
 
 DELAY_LEVEL = 0.5
 SLEW_LOW = 0.2
@@ -13,11 +14,6 @@ BASELINE = 0.1  # ns of supply current before the edge taken as leakage
 QUIET_WINDOW = 1.0  # ns after the ramp for edges that leave the output as it is
 QUIET_SWING = 0.2  # share of the supply that the output may move on a quiet edge
 STATE_TOLERANCE = 0.1  # share of the supply between an operating point's output and its rail
-ERROR_LINES = re.compile(
-    r"(^|\s)error\b|could not find a valid modelname|timestep too small|singular matrix|"
-    r"simulation interrupted|no such vector|fatal|aborted|cannot open|not found",
-    re.I,
-)
 
 
 class MeasureError(ValueError):
@@ -51,9 +47,9 @@ def read_columns(path: Path) -> dict[str, np.ndarray]:
 
 
 def check_log(path: Path, text: str) -> None:
-    for number, line in enumerate(text.splitlines(), start=1):
-        if ERROR_LINES.search(line):
-            raise MeasureError(f"{path}:{number}: {line.strip()}")
+    failed = ngspice.error_line(text)
+    if failed:
+        raise MeasureError(f"{path}:{failed[0]}: {failed[1]}")
 
 
 def column(columns: dict[str, np.ndarray], name: str, source: str) -> np.ndarray:

@@ -1,11 +1,10 @@
 import os
 import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from interlockcells.characterise import deck, measure
+from interlockcells.characterise import deck, measure, ngspice
 from interlockcells.characterise.deck import EdgeJob, LeakageJob, Point
 
 STOP_TOLERANCE = 1e-6  # share of the stop time that the last row may fall short
@@ -29,23 +28,16 @@ class LeakageResult:
 
 def simulate(text: str, folder: Path) -> None:
     """Run one deck with ngspice in its own folder; fails on any error line."""
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    completed = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
-    )
-    log = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log)
-    if completed.returncode != 0:
-        raise RunError(f"{folder / 'deck.sp'}: ngspice exited with {completed.returncode}")
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(text)
     try:
-        measure.check_log(folder / "ngspice.log", log)
-    except measure.MeasureError as error:
-        raise RunError(f"{folder / 'deck.sp'}: {error}") from None
+        output, errors = ngspice.run(deck_path)
+        measure.check_log(folder / "run.log", errors + "\n" + output)
+    except (ngspice.SpiceError, measure.MeasureError) as error:
+        raise RunError(f"{deck_path}: {error}") from None
 
 
 def run_edge(job: EdgeJob, folder: Path) -> EdgeResult:

@@ -5,6 +5,11 @@ from interlockcells.characterise.corners import Corner
 INDENT = "    "
 INTERNAL_NODE = "IQ"
 MAX_TRANSITION = deck.SLEWS[-1]
+TEMPLATES = (
+    ("lu_table_template", "del_1_7_7", ("input_net_transition", "total_output_net_capacitance")),
+    ("power_lut_template", "power_outputs_1", ("input_transition_time", "total_output_net_capacitance")),
+    ("power_lut_template", "power_inputs_1", ("input_transition_time",)),
+)
 
 
 class LibertyError(ValueError):
@@ -97,22 +102,13 @@ def header(writer: Writer, corner: Corner) -> None:
         writer.line(f'voltage_map ("{name}", {number(level)});')
 
     # TEMPLATES
-    writer.open("lu_table_template", "del_1_7_7")
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({row(range(1, 8))});")
-    writer.line(f"index_2 ({row(range(1, 8))});")
-    writer.close()
-    writer.open("power_lut_template", "power_outputs_1")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({row(range(1, 8))});")
-    writer.line(f"index_2 ({row(range(1, 8))});")
-    writer.close()
-    writer.open("power_lut_template", "power_inputs_1")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.line(f"index_1 ({row(range(1, 8))});")
-    writer.close()
+    for group, name, variables in TEMPLATES:
+        writer.open(group, name)
+        for index, variable in enumerate(variables, start=1):
+            writer.attribute(f"variable_{index}", variable)
+        for index in range(1, len(variables) + 1):
+            writer.line(f"index_{index} ({row(range(1, 8))});")
+        writer.close()
 
 
 def library(cells: list[CellData], corner: Corner) -> str:
