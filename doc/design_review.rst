@@ -128,9 +128,9 @@ Findings
 Review of the plan changes after the first landing
 --------------------------------------------------
 
-The plan changes after the first landing were reviewed once more, with five
-findings (numbered 9 to 13). All five were taken into the plan and the work
-items. This table gives what covers each now.
+The design review's section on the plan changes after the first landing
+gives five more findings, numbered 9 to 13, and all five were taken into the
+plan and the work items. This table gives what covers each now.
 
 .. list-table::
    :header-rows: 1
