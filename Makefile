@@ -12,9 +12,14 @@ KIT_NETLISTS := build/extracted/sky130_fd_sc_hd__maj3_1.spice
 LIBS := build/lib/tt/interlockcells__tt_025C_1v80.lib build/lib/ss/interlockcells__ss_100C_1v60.lib
 LIB_TT := lib/interlockcells__tt_025C_1v80.lib
 
-.PHONY: all venv cells lef-commit extract lib lib-commit verilog verilog-commit bench pending test signoff clean
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pipeline/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/sky130hd/pipeline/base
+CORES ?= $(shell nproc)
 
-all: cells bench
+.PHONY: all venv cells lef-commit extract lib lib-commit verilog verilog-commit bench block block-check pending test signoff clean
+
+all: cells bench block-check
 	@$(PYTHON) -m interlockcells.summary $(CELLS) --versus
 
 venv: .venv/.installed
@@ -66,12 +71,49 @@ bench: extract | venv
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
 
+# ROUTED BLOCK
+# The flow starts from an empty folder, because its own rules do not follow our GDS and LEF.
+block: $(BLOCK_RESULTS)/6_final.odb
+
+$(BLOCK_RESULTS)/6_final.odb: block/pipeline.v block/config.mk block/constraint.sdc block/*.tcl \
+		$(GDS) $(LEF) $(LIB_TT) lef/interlockdbl.lef
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	@echo "block: ORFS on $(CORES) cores, log in $(BLOCK_WORK)/flow.log"
+	@start=$$(date +%s); \
+	if ! $(MAKE) -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(CORES) INTERLOCK_CELLS="$(CELLS)" \
+		> $(BLOCK_WORK)/flow.log 2>&1; then tail -40 $(BLOCK_WORK)/flow.log; exit 1; fi; \
+	echo "block: ORFS took $$(( $$(date +%s) - start )) s" | tee $(BLOCK_WORK)/wall_time.txt
+
+block-check: block | venv
+	@mkdir -p build/pin_access
+	PIN_ACCESS_ODB=$(BLOCK_RESULTS)/6_final.odb PIN_ACCESS_REPORT=build/pin_access/pin_access.rpt \
+		openroad -exit -no_init block/pin_access.tcl > build/pin_access/openroad.log 2>&1 \
+		|| (tail -20 build/pin_access/openroad.log; exit 1)
+	$(PYTHON) -m interlockcells.block.access --route-log $(BLOCK_LOGS)/5_2_route.log \
+		--report build/pin_access/pin_access.rpt --pending signoff/pending
+	@mkdir -p build/matched_delay
+	CORNER=tt_025C_1v80 KIT_LIBERTY=$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+		CELL_LIBERTY=lib/interlockcells__tt_025C_1v80.lib REPORT=build/matched_delay/tt_025C_1v80.txt \
+		sta -no_init -no_splash -exit block/matched_delay.tcl > build/matched_delay/tt.log 2>&1 \
+		|| (tail -20 build/matched_delay/tt.log; exit 1)
+	CORNER=ss_100C_1v60 KIT_LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+		CELL_LIBERTY=lib/interlockcells__ss_100C_1v60.lib REPORT=build/matched_delay/ss_100C_1v60.txt \
+		sta -no_init -no_splash -exit block/matched_delay.tcl > build/matched_delay/ss.log 2>&1 \
+		|| (tail -20 build/matched_delay/ss.log; exit 1)
+	$(PYTHON) -m interlockcells.block.margin --report build/matched_delay/tt_025C_1v80.txt --corner tt_025C_1v80 \
+		--report build/matched_delay/ss_100C_1v60.txt --corner ss_100C_1v60
+	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v
+	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --no-reset
+	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --timing
+
 # TESTS AND SIGN-OFF
 pending:
 	@echo "== signoff/pending (open items) =="
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: venv cells lib extract pending
+test: venv cells lib extract block-check pending
 	$(PYTEST) -q
 	signoff run signoff/interlockcells.toml
 

@@ -29,8 +29,8 @@ module c2_1 (
     assign Y = state;
 
     specify
-        (A => Y) = (0.195, 0.245);
-        (B => Y) = (0.195, 0.245);
+        (A => Y) = (0.195, 0.246);
+        (B => Y) = (0.195, 0.246);
     endspecify
 endmodule
 `endcelldefine

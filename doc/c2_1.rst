@@ -106,8 +106,11 @@ band and its nfet in the upper nfet band, on one poly line.
 Rail mcons sit on the li1 tracks, where the kit's cells put theirs, so that
 mcons of cells abutted above and below coincide. The kit's npc band (y 0.975
 to 1.345 um) is drawn full width, so it merges with a neighbour's band. Li1
-stays 0.255 um from the top and bottom edges, because cells abutted above and
-below bring their li1 rails 0.085 um into the cell.
+runs full width along the top and bottom edges (0.085 um each side of the
+edge, under the VGND rails), as in the kit's cells, so that a kit cell's li1
+rail in the row above or below joins it instead of ending beside a short stub.
+A routed probe of the earlier c2_1, which had only stubs there, gave one li.3
+error at 0.085 um. Every other li1 shape stays 0.17 um clear of these strips.
 
 Area against the kit
 --------------------
@@ -188,7 +191,9 @@ Sign-off
 deck and Magic's full rules, between the kit's taps), abutment (in rows with
 sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1 and
 sky130_fd_sc_hd__fill_1, above and below included), lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt for c2_1 at tt and ss. The
+original, logic, liberty, arcs and rebuilt for c2_1 at tt and ss, and
+routed, where c2_1 is placed and routed in the test pipeline (see the
+routed block note). The
 Liberty and its characterisation are described in the characterisation
 note. The height row is judged on the drawn bounding box, which holds the
 rails that overhang the cell edges, so it reads 5.92 um. It stays on the

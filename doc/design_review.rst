@@ -112,7 +112,8 @@ Findings
      - moderate
      - ``block/config.mk`` sets PLACE_DENSITY to 0.80, so the density is
        stated.
-     - Pending. ``interlockcells:routed:run`` and ``library:block:pipeline``.
+     - The block run (``make block``), which passes signoff's routed check
+       (see the routed block note).
    * - 8
      - signoff's lvs merges parallel devices before it compares sizes, so a
        FET drawn as two fingers of 2 um where four of 1 um were requested
@@ -151,8 +152,9 @@ plan and the work items. This table gives what covers each now.
      - A model that starts at Y = 0 lets a block pass with its reset
        unconnected.
      - ``cells/c2_1.v`` starts at x, and ``tests/test_verilog_models.py``
-       checks that Y is x until A equals B. The block's run with reset held
-       inactive is pending with the block (``library:block:pipeline``).
+       checks that Y is x until A equals B. The block's token run with RESET_B held
+       inactive fails with an x on AIN and ROUT, and
+       ``tests/test_block_simulate.py`` requires that failure.
    * - 12
      - The sketched fold of the c2 family has no li1 channel for the n1 to n2
        link at 5 sites.

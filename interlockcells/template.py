@@ -18,6 +18,7 @@ NWELL_OVERHANG = 0.19
 PSDM = (1.355, 4.085)
 NSDM = ((-0.19, 1.015), (4.425, 5.63))
 HVTP = (1.25, 4.19)
+LI1_EDGES = ((-0.085, 0.085), (CELL_HEIGHT - 0.085, CELL_HEIGHT + 0.085))
 
 NFET_BAND_LOWER = (0.235, 0.885)
 PFET_BAND_LOWER = (1.485, 2.485)
@@ -77,6 +78,12 @@ def frame(sites: int, name: str = "frame") -> gf.Component:
     for low, high in VGND_RAILS:
         rect(component, "met1.drawing", 0, low, width, high)
     rect(component, "met1.drawing", 0, VPWR_RAIL[0], width, VPWR_RAIL[1])
+
+    # OUTER LI1
+    # Full width as in the kit's cells, so that a kit cell's li1 rail in the row above or
+    # below never ends beside a short stub of ours.
+    for low, high in LI1_EDGES:
+        rect(component, "li1.drawing", 0, low, width, high)
 
     # WELLS AND IMPLANTS
     rect(component, "nwell.drawing", -NWELL_OVERHANG, NWELL[0], width + NWELL_OVERHANG, NWELL[1])

@@ -34,6 +34,22 @@ def test_rails(frame):
     assert rails == [(0, -0.24, 1.84, 0.24), (0, 2.48, 1.84, 2.96), (0, 5.2, 1.84, 5.68)]
 
 
+def test_outer_li1_runs_full_width(frame):
+    li1 = flat_region(frame, "li1.drawing")
+    edges = sorted(box_um(db.Region(polygon)) for polygon in li1.each())
+    assert edges == [(0, -0.085, 1.84, 0.085), (0, 5.355, 1.84, 5.525)]
+
+
+def test_c2_1_outer_li1_is_unbroken():
+    from interlockcells.cells.c2 import c2_1
+    cell = c2_1()
+    li1 = flat_region(cell, "li1.drawing")
+    width = template.SITE_WIDTH * 7
+    for low, high in template.LI1_EDGES:
+        strip = db.Region(db.Box(0, round(low * 1000), round(width * 1000), round(high * 1000)))
+        assert (strip - li1).is_empty()
+
+
 def test_wells_and_implants(frame):
     assert box_um(flat_region(frame, "nwell.drawing")) == (-0.19, 1.305, 2.03, 4.135)
     assert box_um(flat_region(frame, "psdm.drawing")) == (0, 1.355, 1.84, 4.085)

@@ -1,0 +1,351 @@
+proc fail {message} {
+    puts stderr "matched_delay: $message"
+    exit 1
+}
+
+proc setting {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $default
+}
+
+proc readable {path} {
+    if {![file isfile $path]} {
+        fail "$path not found"
+    }
+    return $path
+}
+
+# Output of one command as a string. A warning inside it means a pin or path went astray.
+proc captured {args} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $args} message]
+    set text [sta::redirect_string_end]
+    if {$failed} {
+        fail "[lindex $args 0]: $message"
+    }
+    if {[regexp -line {^(Warning|Error).*$} $text line]} {
+        fail "[lindex $args 0]: $line"
+    }
+    return $text
+}
+
+proc pins {pattern {count 1}} {
+    set found [get_pins -quiet $pattern]
+    if {[llength $found] != $count} {
+        fail "$pattern matches [llength $found] pins, not $count"
+    }
+    return $found
+}
+
+proc stage_name {lane stage} {
+    return [format {lanes[%d].byte_lane.stage_%d} $lane $stage]
+}
+
+proc latch_name {lane stage bit} {
+    return [format {%s.bits[%d].latch} [stage_name $lane $stage] $bit]
+}
+
+# PATH REPORTS
+# Points of the one path that report_checks printed, as {pin edge arrival}
+proc path_points {text what} {
+    if {[regexp -all {Startpoint:} $text] != 1} {
+        fail "no path $what"
+    }
+    set points {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*-?[0-9.]+\s+(-?[0-9.]+)\s+([\^v])\s+(\S+)\s+\(} $line -> time edge pin]} {
+            lappend points [list $pin $edge $time]
+        }
+    }
+    if {[llength $points] < 2} {
+        fail "cannot read the path $what"
+    }
+    return $points
+}
+
+proc arrival {points pin edge what} {
+    foreach point $points {
+        lassign $point name transition time
+        if {$name eq $pin} {
+            if {$transition ne $edge} {
+                fail "$pin is $transition, not $edge, on the path $what"
+            }
+            return $time
+        }
+    }
+    fail "$pin is not on the path $what"
+}
+
+proc last_point {points ends what} {
+    lassign [lindex $points end] pin edge time
+    if {$pin ni $ends} {
+        fail "the path $what ends at $pin"
+    }
+    return $time
+}
+
+# Delays of one graph edge as {from_edge to_edge min max}, for the edges whose role matches
+proc edge_values {from to role} {
+    set text [captured report_edges -from [pins $from] -to [pins $to] -digits 5]
+    set heading ""
+    set values {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\S+ -> \S+ (.*)$} $line -> heading]} {
+            continue
+        }
+        if {[regexp {^\s+([\^v]) -> ([\^v]) (-?[0-9.]+):(-?[0-9.]+)\s*$} $line -> from_edge to_edge low high]
+            && [string match $role $heading]} {
+            lappend values [list $from_edge $to_edge $low $high]
+        }
+    }
+    if {$values eq {}} {
+        fail "no $role edge from $from to $to"
+    }
+    return $values
+}
+
+# ENDS
+# Pins that stage i drives for the next latch, as {name object}: GATE, D or DOUT for each bit
+proc end_pins {lane stage pin} {
+    set ends {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {$stage < 3} {
+            set name [latch_name $lane [expr {$stage + 1}] $bit]/$pin
+            lappend ends $name [pins $name]
+        } else {
+            set name [format {DOUT[%d]} [expr {8 * $lane + $bit}]]
+            set found [get_ports -quiet $name]
+            if {[llength $found] != 1} {
+                fail "no output port $name"
+            }
+            lappend ends $name $found
+        }
+    }
+    return $ends
+}
+
+# REQUEST SIDE
+# Controller A to Y, its Y to the next controller's Y, and its Y to the nearest end, rising at Y.
+# Every GATE is reported on its own, so that a latch cut off from its controller is caught.
+proc request_side {lane stage} {
+    set name [stage_name $lane $stage]
+    set through_a $name.controller/A
+    set through_y $name.controller/Y
+    set expected [list $name.delay_0/X ^ $name.delay_1/X ^ $name.delay_2/X ^ $name.delay_3/X ^]
+    if {$stage < 3} {
+        set next [stage_name $lane [expr {$stage + 1}]]
+        set ends [end_pins $lane $stage GATE]
+        set end_option -fall_to
+        set end_edge v
+        lappend expected $next.request_reset/X ^ $next.controller/A ^ $next.latch_gate/Y v
+    } else {
+        set ends [list ROUT [get_ports ROUT]]
+        set end_option -rise_to
+        set end_edge ^
+        lappend expected request_join.join_root/Y ^
+    }
+
+    set result {}
+    foreach {end_name end_object} $ends {
+        set what "from $through_y to $end_name"
+        set text [captured report_checks -unconstrained -path_delay min \
+            -rise_through [pins $through_a] -rise_through [pins $through_y] $end_option $end_object \
+            -fields input_pin -digits 4 -no_line_splits]
+        set points [path_points $text $what]
+        foreach {pin edge} $expected {
+            arrival $points $pin $edge $what
+        }
+        set start [arrival $points $through_y ^ $what]
+        set request [expr {[last_point $points [list $end_name] $what] - $start}]
+        if {[lindex $points end 1] ne $end_edge} {
+            fail "the path $what does not end $end_edge"
+        }
+
+        if {![dict exists $result request] || $request < [dict get $result request]} {
+            dict set result request $request
+        }
+        dict set result own [expr {$start - [arrival $points $through_a ^ $what]}]
+        if {$stage < 3} {
+            dict set result next [expr {[arrival $points $next.controller/Y ^ $what] - $start}]
+        }
+    }
+    return $result
+}
+
+# DATA SIDE
+# Bit k of the chi output takes latch bits k, k+1 and k+2, and every such path must be found.
+# Latch D to Q comes from its graph edge, because STA passes no path from D to Q of an unclocked
+# latch. The path report then starts at GATE, and only its part from Q is used.
+proc data_side {lane stage} {
+    set worst ""
+    set bit 0
+    foreach {end_name end_object} [end_pins $lane $stage D] {
+        foreach offset {0 1 2} {
+            set latch [latch_name $lane $stage [expr {($bit + $offset) % 8}]]
+            set through {}
+            foreach value [edge_values $latch/D $latch/Q "Latch D to Q*"] {
+                lassign $value from_edge to_edge low high
+                if {$from_edge eq $to_edge} {
+                    dict set through $to_edge $high
+                }
+            }
+
+            foreach edge {^ v} option {-rise_through -fall_through} {
+                if {![dict exists $through $edge]} {
+                    fail "$latch has no D to Q edge $edge"
+                }
+                set what "from $latch/Q $edge to $end_name"
+                set text [captured report_checks -unconstrained -path_delay max \
+                    $option [pins $latch/Q] -to $end_object -digits 4 -no_line_splits]
+                set points [path_points $text $what]
+                set start [arrival $points $latch/Q $edge $what]
+                set segment [expr {[last_point $points [list $end_name] $what] - $start}]
+                set total [expr {[dict get $through $edge] + $segment}]
+                if {$worst eq "" || $total > $worst} {
+                    set worst $total
+                }
+            }
+        }
+        incr bit
+    }
+    return $worst
+}
+
+# SETUP
+proc setup_of {lane stage} {
+    set worst ""
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set latch [latch_name $lane $stage $bit]
+        foreach value [edge_values $latch/GATE $latch/D setup] {
+            lassign $value gate_edge data_edge low high
+            if {$gate_edge eq "v" && ($worst eq "" || $high > $worst)} {
+                set worst $high
+            }
+        }
+    }
+    if {$worst eq ""} {
+        fail "no setup to GATE falling in stage $stage of lane $lane"
+    }
+    return $worst
+}
+
+proc rounded {value} {
+    return [format %.4f $value]
+}
+
+# SETTINGS
+set corner [setting CORNER]
+set kit_liberty [readable [setting KIT_LIBERTY]]
+set cell_liberty [readable [setting CELL_LIBERTY]]
+set report [setting REPORT]
+set project [file dirname [file dirname [file normalize [info script]]]]
+set results [setting RESULTS [file join $project build block results sky130hd pipeline base]]
+file delete -force $report
+file mkdir [file dirname $report]
+
+# DESIGN
+read_liberty $kit_liberty
+read_liberty $cell_liberty
+read_verilog [readable [file join $results 6_final.v]]
+if {[catch {link_design pipeline} message]} {
+    fail "pipeline does not link: $message"
+}
+read_spef [readable [file join $results 6_final.spef]]
+read_sdc [readable [file join $results 6_final.sdc]]
+
+set annotation [captured report_parasitic_annotation]
+if {![regexp {Found 0 unannotated drivers} $annotation]
+    || ![regexp {Found 0 partially unannotated drivers} $annotation]} {
+    fail "the SPEF does not cover every net: $annotation"
+}
+# Both Liberty files must be characterised at the corner that the report is named after.
+foreach library [get_libs *] {
+    if {![string match "*__$corner" [get_name $library]]} {
+        fail "library [get_name $library] is not at $corner"
+    }
+}
+set c2_cells [get_lib_cells -quiet */c2_1]
+if {[llength $c2_cells] != 1} {
+    fail "c2_1 is in [llength $c2_cells] libraries, not 1"
+}
+
+# ACKNOWLEDGE ARCS
+# Every controller's acknowledge input closes a loop through the next controller. The loops are cut
+# at B to Y, which is on no measured path. STA still lists these arcs as its own loop breaks, and
+# any other disabled arc stops the run because it could hide a path.
+set controllers [get_cells -quiet {lanes*.byte_lane.stage_*.controller}]
+if {[llength $controllers] != 12} {
+    fail "found [llength $controllers] stage controllers, not 12"
+}
+set_disable_timing -from B -to Y $controllers
+foreach line [split [string trim [captured report_disabled_edges]] "\n"] {
+    if {![regexp {^(\S+) B Y (constraint|loop|constraint, loop)$} $line -> instance]
+        || ![string match {lanes*.byte_lane.stage_*.controller} $instance]} {
+        fail "an arc other than a controller's B to Y is disabled: $line"
+    }
+}
+
+# LINKS
+# A link from stage i to the next latch (stage i+1, or the environment at DOUT) holds when
+#
+#     request + lead >= data + setup
+#
+#   request  min, controller i Y rising to a GATE of stage i+1 falling, through the matched
+#            delay, request_reset, controller i+1 A to Y and latch_gate (to ROUT for the output)
+#   lead     min time by which latch i's D settled before controller i's Y rose
+#   data     max, latch i D to Q and the chi gates to a D of stage i+1 (a DOUT bit for the output)
+#   setup    max, the kit's dlxtp_1 setup of D to GATE falling (none at DOUT)
+#
+# The environment sets DIN before RIN, so stage 1's lead is controller 1's own A to Y, and
+# request_reset is not credited. A later stage carries the lead that the link before it leaves at
+# its controller's Y, because the earlier link only proves that D settled before GATE fell. That
+# lead is capped at the controller's own A to Y, so that no link gets more credit than stage 1.
+# Data that waited at a closed latch i is launched when the latch opens instead. Controller i can
+# rise again only after its falling edge has passed the matched delay and come back as an
+# acknowledge, so that launch has far more margin and is not reported.
+set lines {}
+for {set lane 0} {$lane < 4} {incr lane} {
+    set sides {}
+    for {set stage 1} {$stage <= 3} {incr stage} {
+        dict set sides $stage [request_side $lane $stage]
+    }
+
+    set lead [rounded [dict get $sides 1 own]]
+    for {set stage 1} {$stage <= 3} {incr stage} {
+        set side [dict get $sides $stage]
+        set request [rounded [dict get $side request]]
+        set data [rounded [data_side $lane $stage]]
+        if {$stage < 3} {
+            set target [expr {$stage + 1}]
+            set setup [rounded [setup_of $lane $target]]
+        } else {
+            set target out
+            set setup [rounded 0]
+        }
+        set margin [rounded [expr {$request + $lead - $data - $setup}]]
+        lappend lines [format "link lane=%d from=%d to=%s request=%s lead=%s data=%s setup=%s margin=%s" \
+            $lane $stage $target $request $lead $data $setup $margin]
+
+        if {$stage < 3} {
+            set carried [expr {[dict get $side next] + $lead - $data}]
+            set lead [rounded [expr {min([dict get $sides $target own], $carried)}]]
+        }
+    }
+}
+
+# REPORT
+set channel [open $report.part w]
+puts $channel "corner $corner"
+puts $channel "# margin = request + lead - data - setup, in ns"
+foreach line $lines {
+    puts $channel $line
+}
+puts $channel "end links=[llength $lines]"
+close $channel
+file rename -force $report.part $report
+puts "matched_delay: [llength $lines] links at $corner in $report"

@@ -1,0 +1,122 @@
+// Three-stage four-phase bundled-data pipeline of four byte lanes, built from c2_1 and kit cells.
+
+module pipeline (
+    input         RESET_B,
+    input         RIN,
+    output        AIN,
+    input  [31:0] DIN,
+    output        ROUT,
+    input         AOUT,
+    output [31:0] DOUT
+);
+    wire [3:0] lane_ack;
+    wire [3:0] lane_request;
+
+    genvar lane;
+    generate
+        for (lane = 0; lane < 4; lane = lane + 1) begin : lanes
+            byte_lane byte_lane (
+                .reset_b(RESET_B),
+                .request_in(RIN),
+                .ack_in(lane_ack[lane]),
+                .data_in(DIN[8 * lane +: 8]),
+                .request_out(lane_request[lane]),
+                .ack_out(AOUT),
+                .data_out(DOUT[8 * lane +: 8])
+            );
+        end
+    endgenerate
+
+    // ACKNOWLEDGE JOIN
+    join4 ack_join (.in(lane_ack), .out(AIN));
+
+    // REQUEST JOIN
+    join4 request_join (.in(lane_request), .out(ROUT));
+endmodule
+
+// Four-way join: a tree of C-elements.
+module join4 (
+    input  [3:0] in,
+    output       out
+);
+    wire low;
+    wire high;
+
+    c2_1 join_low (.A(in[0]), .B(in[1]), .Y(low));
+    c2_1 join_high (.A(in[2]), .B(in[3]), .Y(high));
+    c2_1 join_root (.A(low), .B(high), .Y(out));
+endmodule
+
+// One byte through three stages, each with its own controller.
+module byte_lane (
+    input        reset_b,
+    input        request_in,
+    output       ack_in,
+    input  [7:0] data_in,
+    output       request_out,
+    input        ack_out,
+    output [7:0] data_out
+);
+    wire       request_1, request_2;
+    wire       done_1, done_2, done_3;
+    wire [7:0] data_1, data_2;
+
+    stage stage_1 (
+        .reset_b(reset_b), .request_in(request_in), .next_done(done_2),
+        .data_in(data_in), .done(done_1), .request_out(request_1), .data_out(data_1)
+    );
+    stage stage_2 (
+        .reset_b(reset_b), .request_in(request_1), .next_done(done_3),
+        .data_in(data_1), .done(done_2), .request_out(request_2), .data_out(data_2)
+    );
+    stage stage_3 (
+        .reset_b(reset_b), .request_in(request_2), .next_done(ack_out),
+        .data_in(data_2), .done(done_3), .request_out(request_out), .data_out(data_out)
+    );
+
+    assign ack_in = done_1;
+endmodule
+
+// Pipeline stage: C-element controller, normally open latches, chi datapath and matched delay.
+module stage (
+    input        reset_b,
+    input        request_in,
+    input        next_done,
+    input  [7:0] data_in,
+    output       done,
+    output       request_out,
+    output [7:0] data_out
+);
+    wire       request_gated;
+    wire       ack_gated;
+    wire       gate;
+    wire [7:0] latched;
+    wire [7:0] kept;
+    wire [3:0] delay;
+
+    // CONTROLLER
+    // Reset drives both C-element inputs low, so every controller starts with its latches open.
+    sky130_fd_sc_hd__and2_1 request_reset (.A(request_in), .B(reset_b), .X(request_gated));
+    sky130_fd_sc_hd__nor2b_1 ack_reset (.A(next_done), .B_N(reset_b), .Y(ack_gated));
+    c2_1 controller (.A(request_gated), .B(ack_gated), .Y(done));
+    sky130_fd_sc_hd__clkinv_2 latch_gate (.A(done), .Y(gate));
+
+    // LATCHES
+    genvar index;
+    generate
+        for (index = 0; index < 8; index = index + 1) begin : bits
+            sky130_fd_sc_hd__dlxtp_1 latch (.D(data_in[index]), .GATE(gate), .Q(latched[index]));
+            sky130_fd_sc_hd__and2b_1 chi_and (
+                .A_N(latched[(index + 1) % 8]), .B(latched[(index + 2) % 8]), .X(kept[index])
+            );
+            sky130_fd_sc_hd__xor2_1 chi_xor (.A(latched[index]), .B(kept[index]), .X(data_out[index]));
+        end
+    endgenerate
+
+    // MATCHED DELAY
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_0 (.A(done), .X(delay[0]));
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_1 (.A(delay[0]), .X(delay[1]));
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_2 (.A(delay[1]), .X(delay[2]));
+    sky130_fd_sc_hd__buf_2 delay_3 (.A(delay[2]), .X(delay[3]));
+    assign request_out = delay[3];
+endmodule

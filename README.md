@@ -17,11 +17,11 @@ The library also contains PCells for a fingered FET, a tap strip, a guard ring, 
 ## Running the flow
 
 ```
-make venv     # once, makes the project venv
-make          # rebuilds every cell and its LEF, runs versus_maj3, and prints c2_1 against maj3_1
-make lib      # characterises the extracted cells at tt and ss and writes Liberty and Verilog specify
-make test     # rebuilds cells and Liberty, prints signoff/pending, runs pytest and signoff
+make          # rebuilds every cell and its LEF, runs versus_maj3, routes and checks the test pipeline, prints a summary
+make test     # rebuilds cells, Liberty and the routed block, prints signoff/pending, runs pytest and signoff
 ```
+
+These two commands are the whole set-up: each makes the project venv when it is missing. `make lib` characterises the extracted cells at tt and ss and writes Liberty and Verilog `specify`, and `make block` runs ORFS on the test pipeline into `build/block/` on every core that `nproc` gives.
 
 `make test` runs `signoff run signoff/interlockcells.toml` on what it has just built and fails when signoff fails. signoff is a tool the project needs. It is installed on the machine and is not part of this repository.
 
@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPE
 | Magic 8.3, netgen, KLayout 0.30 | DRC, extraction and LVS |
 | ngspice 45 | characterisation and testbenches |
 | Yosys, Icarus Verilog | reading the Liberty and simulating the Verilog models |
-| OpenROAD, OpenSTA | the routed block and timing |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD, OpenSTA | the routed block and its timing |
 | signoff | the sign-off command, installed on the machine |
 
 The tools must be on PATH.
@@ -55,11 +55,13 @@ The tools must be on PATH.
 | `interlockcells/views/` | LEF and Liberty writers, Verilog `specify` from Liberty |
 | `lib/` | committed Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) |
 | `benches/` | ngspice testbenches for the specification's rows (versus_maj3 so far) |
-| `block/` | the routed test pipeline (not built yet) |
+| `block/` | the test pipeline: structural Verilog, ORFS configuration, SDC, pdngen row scripts, testbench, pin access and matched delay scripts |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest, with inputs the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
 | `doc/` | design notes and the design review |
 
 ## Status
 
-c2_1 is drawn (7 sites, 17.52 um2) and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst` and `doc/characterisation.rst`. Its Liberty is a statetable model characterised on the extracted netlist, and `cells/c2_1.v` takes its `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.75 times larger. The other cells, the hold and other benches and the routed block are not built yet, and every one of them is listed in `signoff/pending`.
+c2_1 is drawn (7 sites, 17.52 um2) and passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst` and `doc/characterisation.rst`. Its Liberty is a statetable model characterised on the extracted netlist, and `cells/c2_1.v` takes its `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.75 times larger.
+
+The test pipeline (`block/`, `doc/block.rst`) places and routes 18 c2_1 among 372 kit cells through ORFS, with 0 route violations, at least 3 access points on every c2_1 pin and a clean routed check in signoff. The other cells, the hold and other benches are not built yet, and every one of them is listed in `signoff/pending`.
