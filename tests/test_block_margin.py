@@ -88,7 +88,7 @@ def test_least_margin_in_both_orders(check, case, name):
 
 @pytest.mark.parametrize("case, message", [
     ("cut_line.txt", r"cut_line.txt:7: cannot read 'link lane=2 from=1 to=2 request=2.1838 lead=0.26'"),
-    ("letter_in_figure.txt", r"letter_in_figure.txt:7: data=0.71O7 is not a number"),
+    ("letter_in_figure.txt", r"letter_in_figure.txt:7: data '0.71O7' is not a number"),
     ("margin_not_summed.txt", r"margin=1.5731 but request \+ lead - data - setup = 1.5371"),
     ("no_end_line.txt", r"no end line"),
     ("empty.txt", r"empty report"),

@@ -176,8 +176,8 @@ def test_good_log(cases):
     "case, message",
     [
         ("missing_figure", "no figure leakage_ratio"),
-        ("garbled_value", "unparsed value '8.96675q-01' for energy_ratio"),
-        ("nan_value", "delay_ratio is nan"),
+        ("garbled_value", "energy_ratio '8.96675q-01' is not a number"),
+        ("nan_value", "delay_ratio 'nan' is not a finite number"),
         ("error_line", "ngspice: Error: measure  maj3_rise_s"),
         ("printed_twice", "c2_delay_ns printed 2 times"),
     ],

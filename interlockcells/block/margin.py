@@ -1,9 +1,10 @@
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from interlockcells.numbers import finite
 
 LANES = range(4)
 INTERNAL = ((1, 2), (2, 3))
@@ -51,12 +52,9 @@ class Report:
 
 def figure(text: str, name: str, where: str) -> float:
     try:
-        value = float(text)
-    except ValueError:
-        raise MarginError(f"{where}: {name}={text} is not a number") from None
-    if not math.isfinite(value):
-        raise MarginError(f"{where}: {name}={text} is not a finite number")
-    return value
+        return finite(text)
+    except ValueError as error:
+        raise MarginError(f"{where}: {name} {error}") from None
 
 
 def read_link(match: re.Match, where: str) -> Link:

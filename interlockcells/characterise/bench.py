@@ -1,12 +1,12 @@
 import argparse
 import dataclasses
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from interlockcells.characterise import ngspice
 from interlockcells.characterise.corners import ROOT, Corner, corner, deck_header, spice_options
+from interlockcells.numbers import finite
 
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -122,11 +122,9 @@ def read_figures(output: str, deck_name: str, figures: tuple[str, ...], errors: 
             continue
         name, word = match.groups()
         try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{deck_name}: unparsed value {word!r} for {name}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{deck_name}: {name} is {word}")
+            value = finite(word)
+        except ValueError as error:
+            raise BenchError(f"{deck_name}: {name} {error}") from None
         found.setdefault(name.lower(), []).append(value)
 
     result = {}

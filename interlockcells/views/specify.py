@@ -1,9 +1,10 @@
 import argparse
-import math
 import pathlib
 import re
 import sys
 from dataclasses import dataclass, field
+
+from interlockcells.numbers import finite
 
 GENERATOR = "interlockcells.views.specify"
 GRID = 7
@@ -142,12 +143,9 @@ def _numbers(text: str, where: str) -> list[float]:
     numbers = []
     for item in text.split(","):
         try:
-            number = float(item)
-        except ValueError:
-            raise SpecifyError(f"{where}: {item.strip()!r} is not a number") from None
-        if not math.isfinite(number):
-            raise SpecifyError(f"{where}: {item.strip()!r} is not a finite number")
-        numbers.append(number)
+            numbers.append(finite(item))
+        except ValueError as error:
+            raise SpecifyError(f"{where}: {error}") from None
     return numbers
 
 
