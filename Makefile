@@ -17,8 +17,12 @@ BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pipeline/base
 BLOCK_LOGS := $(BLOCK_WORK)/logs/sky130hd/pipeline/base
 CORES ?= $(shell nproc)
+STAGE_TIMES := build/stage_times.txt
 
-.PHONY: all venv cells lef-commit extract lib lib-commit verilog verilog-commit bench block block-check pending test signoff clean
+# Runs a stage and adds its wall time to STAGE_TIMES; the status is the stage's.
+timed = start=$$(date +%s); $(2); status=$$?; echo "$(1) $$(( $$(date +%s) - start ))" >> $(STAGE_TIMES); [ $$status -eq 0 ]
+
+.PHONY: all venv cells lef-commit extract lib lib-commit step-reference verilog verilog-commit bench block block-check pending test signoff clean
 
 all: cells bench block-check
 	@$(PYTHON) -m interlockcells.summary $(CELLS) --versus
@@ -58,6 +62,10 @@ $(LIBS) &: $(NETLISTS) $(LEF) interlockcells/characterise/*.py interlockcells/vi
 
 lib-commit: $(LIBS)
 	cp $(LIBS) lib/
+
+# One arc of each cell at the reference step, the rule's step and a step too coarse
+step-reference: $(NETLISTS) | venv
+	$(PYTHON) -m interlockcells.characterise.reference
 
 verilog: $(VERILOG)
 
@@ -108,15 +116,25 @@ block-check: block | venv
 	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v
 	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --no-reset
 	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --timing
+	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --stall
+	$(PYTHON) -m interlockcells.block.simulate --netlist $(BLOCK_RESULTS)/6_final.v --stall --timing
 
 # TESTS AND SIGN-OFF
 pending:
 	@echo "== signoff/pending (open items) =="
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: venv cells lib extract block-check pending
-	$(PYTEST) -q
-	signoff run signoff/interlockcells.toml
+test:
+	@mkdir -p build && rm -f $(STAGE_TIMES)
+	@$(call timed,venv,$(MAKE) --no-print-directory venv)
+	@$(call timed,cells,$(MAKE) --no-print-directory cells)
+	@$(call timed,extraction,$(MAKE) --no-print-directory extract)
+	@$(call timed,characterisation,$(MAKE) --no-print-directory lib)
+	@$(call timed,block,$(MAKE) --no-print-directory block-check)
+	@$(MAKE) --no-print-directory pending
+	@$(call timed,pytest,$(PYTEST) -q)
+	@$(call timed,signoff,signoff run signoff/interlockcells.toml); status=$$?; \
+	echo "== wall time of each stage (s) =="; cat $(STAGE_TIMES); exit $$status
 
 clean:
 	rm -rf build spec

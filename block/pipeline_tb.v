@@ -6,6 +6,10 @@ module pipeline_tb;
     parameter integer RESET_STEPS = 10000;
     parameter integer DRAIN_STEPS = 10000;
     parameter [31:0]  SEED        = 32'h1ACE_B00C;
+    parameter integer STALL       = 0;          // 1: the consumer stalls, then answers after random waits
+    parameter integer HELD        = 0;          // tokens the block takes while the consumer stalls
+    parameter integer QUIET_STEPS = 20000;      // quiet AIN and RIN that end a stall
+    parameter integer PAUSE_STEPS = 1000;       // bound on a random consumer wait
     localparam real   STEP        = 0.01;       // ns
 
     reg         RESET_B;
@@ -18,6 +22,9 @@ module pipeline_tb;
 
     reg  [31:0] sent [0:TOKENS - 1];
     integer     produced = 0;
+    integer     accepted = 0;                   // tokens for which AIN rose
+    integer     measured = -1;                  // tokens held at the last stall
+    integer     pause_seed = SEED;
     reg         watching = 1'b0;                // AIN and ROUT must stay known
     reg         finished = 1'b0;
 `ifndef FUNCTIONAL
@@ -106,6 +113,7 @@ module pipeline_tb;
                 RIN = 1'b1;
                 requested = $realtime;
                 wait_ain(1'b1, token);
+                accepted = token + 1;
 `ifndef FUNCTIONAL
                 if ($realtime == requested)
                     fail("AIN followed RIN in zero time in a timed run");
@@ -120,6 +128,42 @@ module pipeline_tb;
     endtask
 
     // CONSUMER
+    task automatic pause;
+        integer steps;
+        if (STALL)
+            for (steps = $unsigned($random(pause_seed)) % (PAUSE_STEPS + 1); steps > 0; steps = steps - 1)
+                #STEP;
+    endtask
+
+    // The consumer holds AOUT low until AIN and RIN have been quiet for QUIET_STEPS, so the block
+    // is full. Every token for which AIN rose after the consumer's last AOUT is then held.
+    task automatic stall(input integer token);
+        integer steps;
+        integer quiet;
+        integer held;
+        reg [1:0] last;
+        begin
+            last = {AIN, RIN};
+            quiet = 0;
+            for (steps = 0; quiet < QUIET_STEPS; steps = steps + 1) begin
+                if (steps == WAIT_STEPS)
+                    fail($sformatf("never quiet: AIN or RIN still moving after %0d steps at token %0d", steps, token));
+                #STEP;
+                quiet = {AIN, RIN} === last ? quiet + 1 : 0;
+                last = {AIN, RIN};
+            end
+
+            held = accepted - token;
+            if (accepted == TOKENS)
+                fail($sformatf("every token taken while the consumer stalled at token %0d", token));
+            if (held != HELD)
+                fail($sformatf("held count %0d while the consumer stalled at token %0d, want %0d", held, token, HELD));
+            if (ROUT !== 1'b1 || DOUT !== expected(sent[token]))
+                fail($sformatf("token %0d not held: ROUT=%b DOUT=%h after the stall", token, ROUT, DOUT));
+            measured = held;
+        end
+    endtask
+
     task automatic consume;
         integer token;
         integer other;
@@ -136,9 +180,13 @@ module pipeline_tb;
                             fail($sformatf("out of order: token %0d arrived in place of token %0d", other, token));
                     fail($sformatf("wrong token %0d: DOUT=%h, want %h from DIN=%h", token, DOUT, want, sent[token]));
                 end
+                if (STALL && (token == 0 || token == TOKENS / 2))
+                    stall(token);
+                pause;
                 #STEP;
                 AOUT = 1'b1;
                 wait_rout(1'b0, token);
+                pause;
                 #STEP;
                 AOUT = 1'b0;
             end
@@ -152,6 +200,10 @@ module pipeline_tb;
             fail("no +sdf=FILE for the kit's timing models");
         $sdf_annotate(sdf_file, dut);
 `endif
+
+        if (STALL && (HELD < 1 || TOKENS - TOKENS / 2 <= HELD))
+            fail($sformatf("a stall run needs HELD of at least 1 and more than 2 * HELD tokens, not %0d and %0d",
+                           HELD, TOKENS));
 
         RIN = 1'b0;
         AOUT = 1'b0;
@@ -183,7 +235,10 @@ module pipeline_tb;
         end
 
         finished = 1;
-        $display("PASS tokens=%0d", TOKENS);
+        if (STALL)
+            $display("PASS tokens=%0d held=%0d", TOKENS, measured);
+        else
+            $display("PASS tokens=%0d", TOKENS);
         $finish(0);
     end
 endmodule

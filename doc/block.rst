@@ -191,9 +191,83 @@ test`` runs it before pytest and ``signoff run``.
   testbench with RESET_B held high must fail, so it is a test of the
   testbench. A third run back-annotates the routed delays at tt (SDF
   from OpenROAD) into the kit's timing models, so that the matched delays
-  are exercised with real delays.
+  are exercised with real delays. Its consumer answers every token at once,
+  and the back-pressure run below stalls it, functional and with the SDF.
 - signoff's routed check runs the kit's KLayout deck and Magic's DRC on the
   routed GDS and matches it against the database in LVS.
+
+Back-pressure run
+-----------------
+
+A consumer that answers at once never lets the block fill, so a stage
+launched by the wrong request only runs slower. In the back-pressure run
+(``python -m interlockcells.block.simulate --stall``) the consumer stalls at
+token 0, with the block empty after reset, and again at token 32. It holds
+AOUT low until AIN and RIN have not moved for 20000 steps (200 ns). The
+number of tokens for which AIN has risen, less the number the consumer has
+acknowledged, must then equal the expected held count exactly, and the held
+token must still be on DOUT with ROUT high. After each stall, and between
+all other tokens, the consumer waits a random 0 to 1000 steps (up to 10 ns) before each edge of AOUT, from
+``$random`` seeded with the testbench's SEED. All 64 tokens must then
+arrive in order, as in the immediate run. The PASS line carries the count
+(``PASS tokens=64 held=2``), and the runner fails a run whose line lacks it
+or gives another number.
+
+The held count follows from the controllers. A stage's done is a c2_1 of
+admitted and the inverse of the next stage's done, so the stages form a
+Muller pipeline, and a stage holds a token while its done is high.
+
+- With AOUT low, stage 3's ack_gated stays high. Stage 3 takes the first
+  token and its done stays high.
+- Stage 2 passed that token on. Its done falls once its request has
+  fallen and stage 3 holds the token, and cannot rise again while done of
+  stage 3 is high, so stage 2 stays open and empty.
+- Stage 1 takes the second token. Its done cannot fall while done of
+  stage 2 is low, so AIN rises for the second token and stays high, and
+  the producer cannot offer a third.
+
+A pipeline of N such stages holds a token in every other stage, ceil(N/2)
+in all, which is 2 for our three stages. The figure is set once, as HELD in
+``interlockcells.block.simulate``, which passes it to the testbench. A
+semi-decoupled stage (the lctl_1 latch controller) decouples its input
+handshake from its output handshake and holds a token in every stage, so
+HELD becomes 3 when lctl_1 replaces the controllers.
+
+The planted bug ``delay_crossed_lanes.patch`` (in ``tests/cases/block_sim``)
+feeds delay_3, the buf_2 at the end of lane 3's stage 1 matched delay,
+from lane 2's output request in place of delay[2]. Lane 3's first stage
+then launches only after lane 2 has sent the token out, and admits the next
+token only after lane 2's output request has fallen. The design review
+(review of the plan changes after c2p_1 and the routed block) found it as the
+one survivor among the 26 function-changing edits in a random sample of 30
+single edits of the routed block (seed 20261221), scored with the immediate
+run. That score was not run again in this change.
+
+Figures from pytest (``tests/test_block_simulate.py``) and the command
+line on the routed block of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - routed block, stalled consumer, functional and SDF at tt
+     - PASS, 2 tokens held at token 0 and at token 32
+   * - pre-route netlist, stalled consumer
+     - PASS, 2 tokens held
+   * - routed block, stalled consumer, expected count 1 or 3
+     - FAIL, held count 2 at token 0, in both cases
+   * - crossed delay, immediate consumer
+     - PASS, 64 tokens (the bug is not seen)
+   * - crossed delay, stalled consumer
+     - FAIL, held count 1 at token 0
+   * - bits swapped, delay chain open, ack join tied low, stalled
+       consumer
+     - FAIL on a wrong token, an x on ROUT and a held count of 0
+
+The crossed delay has no timed run, because the SDF of the routed block
+does not fit the patched netlist (vvp cannot insert the interconnect delay
+on delay_3's new input).
 
 Timing exceptions
 -----------------
@@ -325,3 +399,5 @@ Limits of these checks
   mixed corners (a fast matched delay with slow data) are not run.
 - signoff's routed check does not judge the block's timing, antennas or
   density.
+- The back-pressure run stalls the consumer at two tokens only, and its
+  random waits come from one fixed seed.

@@ -53,9 +53,10 @@ capacitor from the grid.
        crossings
    * - output energy (``internal_power`` of Y)
      - supply energy (VPWR and VPB) from the input edge until the output is
-       within 1% of its rail plus one output transition, less the supply power
-       just before the edge times the window, and less the load's C V^2 on a
-       rising output
+       within 1% of its rail plus one output transition, less the leakage of
+       the state before the edge times the window, and less the charge that
+       the load takes from the supply on a rising output (C V times the
+       output's rise within the window)
    * - input energy (``internal_power`` of A and B)
      - the same on quiet edges, over the ramp and 1 ns after it, one group per
        side state with its ``when``
@@ -75,25 +76,176 @@ and its recovery current lasts for microseconds.
 Runs
 ----
 
-One ngspice process runs one edge of one cell at one corner and sweeps its
-grid points with ``alterparam`` and ``reset``, so the models are loaded once.
-Each process has ``set num_threads=1`` and its own run folder under
-``build/characterise/<cell>/<corner label>/``, and a process pool runs one per
-core. Every transient is bounded by ``stop after 100000`` timepoints, set
-again after every ``reset``. A run that stops there, an ngspice error line, a
-file that is missing or garbled, a crossing that is not found and an output
-that has not settled each fail the run with the deck's name, and no figure is
-written as a zero. All runs use the gmin of ``[spice] options`` (1e-15 S).
+Loading the model library is the largest fixed cost of a run, about 10 s
+against 0.1 to 0.5 s for a transient point. So one ngspice process takes every
+point and operating point that one cell needs at one corner, and loads the
+models once. Each point is set by ``alter`` of the load capacitor and of the
+``pwl`` vector of every input source, which needs no ``reset`` and no parse.
+The operating points for leakage come last, each after ``alterparam`` and
+``reset``, because ``reset`` takes back every ``alter``. Each process has
+``set num_threads=1`` and a run folder of its own under
+``build/characterise/<cell>_<corner>_<share>/``.
 
-The leakage states are taken once more at a tenfold lower gmin (1e-16 S) and
-written beside the others in ``build/characterise/leakage_gmin.txt``.
+A process pool runs as many workers as there are CPUs that the process may
+use (``os.sched_getaffinity``, which follows ``taskset``, where
+``os.cpu_count()`` does not). While there are fewer (cell, corner) groups
+than workers, each group is split into shares that take its points in turn,
+and every share runs the operating points, whose leakage is the energy
+baseline of its edges. The Liberty does not depend on the split: runs on 2
+and on 6 workers (4 and 8 processes) gave identical files.
+
+Every point is checked against its request before a figure is read from it,
+so that an ``alter`` that did not take effect cannot pass as a point:
+
+- the measured input crosses half the supply at the requested time with the
+  requested 20-80% slew, within 0.1% of the ramp,
+- the load, measured from its own current (``@cload[i]``) as charge over the
+  output's excursion, is within 1% of the request on a switching edge and
+  within 25% on a quiet one, whose output moves by tens of microvolts (the
+  grid's loads are 2.6 times apart),
+- no point gives exactly the figures of the point before it.
+
+Every transient is bounded by ``stop after 100000`` timepoints. A run that
+stops there, an ngspice error line, an ngspice that exits with an error or
+dies, a deck that does not reach its last line (``share done``), a file that
+is missing or garbled, a crossing that is not found, an output that has not
+settled and a worker process that dies each fail the run with the deck's
+name, and no figure is written as a zero. All runs use the gmin of
+``[spice] options`` (1e-15 S).
+
+The leakage states are taken once more at a tenfold lower gmin (1e-16 S),
+with ``option gmin`` after the first pass in the first share of each group,
+and written beside the others in ``build/characterise/leakage_gmin.txt``.
+
+The characteriser ends with a line that gives the processes, the workers,
+the transient points and the ngspice processes' own CPU time (``getrusage``
+of the children, user and system) over the points, model loading included.
+
+Max step
+--------
+
+Delays and slews are read by linear interpolation between timepoints, and
+the input ramp is exact because ngspice steps on every ``pwl`` corner. So the
+step must follow the output's own edge. A linear read of an RC edge is off by
+about (step / edge)^2 / 6 of the edge, so ten steps an edge keep a crossing
+within 0.2%. The rule takes the fastest output edge of the library at each
+load, a 20-80% time of 30 ps at no load and 4 ns a pF more (c2_1's fall at
+tt), and steps a tenth of it. The input charge needs the ramp itself
+resolved, so the step is also at most a fifth of the ramp, and never below
+0.5 ps. The reference step of the first Liberty was the ramp over 20 (at least
+0.5 ps), at most 2 ps plus 50 ps a pF.
+
+``tests/test_step_reference.py`` holds the rule to the bounds that the
+Liberty needs, on a committed case (``tests/cases/characterise/
+step_reference.txt``, written by ``make step-reference``): the whole 7 by 7
+grid of one arc of each cell (c2_1 A rise with B = 1, c2p_1 B rise with
+A = 1) at both corners, run at the reference step and at the rule's. Every
+delay and slew must lie within 0.5% (or 0.2 ps) of the reference, and every
+energy and capacitance within 1%. A third run at a step too coarse (half the
+ramp, at most 30 ps plus 1.5 ns a pF) must break the bounds, and it does. The
+same file checks that no transition in the committed Liberty is faster than
+the edge that the rule assumes, so a faster cell cannot slip under it.
+
+.. list-table:: The rule against the reference step, largest difference over 196 points
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Rule's step
+     - Too coarse a step
+   * - delay
+     - 0.5% or 0.2 ps
+     - 0.099%
+     - 3.2%
+   * - transition
+     - 0.5% or 0.2 ps
+     - 0.110%
+     - 15.5%
+   * - energy
+     - 1%
+     - 0.43%
+     - 3.8%
+   * - capacitance
+     - 1%
+     - 0.23%
+     - 1.1%
+
+Four times the reference step everywhere, as first tried, kept delays within
+0.22% but left transitions 1.9% off at small loads, where its ceiling was too
+coarse for a 33 ps edge. Energy was up to 10% off at the largest load
+because the old baseline, the supply power in the 0.1 ns before the edge,
+carried the trapezoidal rule's ringing from the last edge, multiplied by a
+window of tens of nanoseconds. The baseline is now the leakage of the state
+from its operating point (picowatts, against femtojoules of energy), and the
+load's charge is taken as far as the output has risen within the window.
+
+Budgets
+-------
+
+Both sweeps were run side by side in one session on the same machine, pinned
+to two CPUs (``taskset -c 0,1``, 2 workers), on the netlists extracted from
+the c2 family of main at 584092b, 980 transient points of c2_1 and c2p_1 at
+tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - ngspice processes
+     - CPU time (s)
+     - CPU a point (s)
+     - Wall time (s)
+   * - one process an edge, ``alterparam`` and ``reset`` a point, max step the ramp over 20
+     - 52
+     - 1046 (ngspice and the Python workers)
+     - 1.07
+     - 528
+   * - one process a cell and corner, ``alter`` a point, the step rule above
+     - 4
+     - 176 of ngspice (196 with the Python workers)
+     - 0.18 (0.20)
+     - 103
+
+The CPU times are ``getrusage`` of the children: the characteriser's own
+summary line for ngspice, and a wrapper around the whole command for the
+second figure of each sweep, which also counts the Python workers' reading of
+the waveforms. Of the 176 s, about 40 s is loading the models four times.
+
+Projection on 2 CPUs at the same cost a point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Transient points
+     - CPU (s)
+     - Wall on 2 workers (min)
+   * - c2_1 and c2p_1 at tt and ss (measured)
+     - 980
+     - 176
+     - 1.7
+   * - eight cells at tt and ss
+     - about 4000
+     - about 720
+     - about 6
+   * - eight cells with a 0.4 V corner pair on top
+     - about 8000
+     - about 1440
+     - about 12
+
+The 0.4 V rows assume that the settle time and the step rule scale with the
+corner's fastest edge, which is about a thousand times slower there, so that
+a point takes as many timepoints as at 1.6 to 1.8 V. Neither scaling is built
+yet.
 
 Results
 -------
 
-Figures from ``make lib`` on the change that redrew c2_1 at 6 sites and
-added c2p_1 at 5 (52 ngspice runs, 980 transient points, 193 s on 6 cores),
-read from ``lib/``. Delays are at a slew of 0.122 ns and a load of 8.8 fF
+Figures from ``make lib`` with the sweep above on the c2 family of main at
+584092b (4 ngspice processes, 980 transient points, 103 s on 2 CPUs), read
+from ``lib/``. Against the Liberty of the earlier sweep every delay and slew
+moved by 0.35% at most, and the input energies of quiet edges at the slowest
+slew by up to 20%, where the old baseline was taken. Delays are at a slew of 0.122 ns and a load of 8.8 fF
 (grid point 3, 3), the point that the Verilog ``specify`` block takes.
 
 .. list-table::
@@ -131,7 +283,7 @@ read from ``lib/``. Delays are at a slew of 0.122 ns and a load of 8.8 fF
      - 1.76, 1.42
    * - output energy from A, rise and fall, 0.01 ns, 0.5 fF (fJ)
      - 8.4, 17.5
-     - 6.7, 13.7
+     - 6.8, 13.8
      - 9.2, 14.8
      - 7.4, 11.6
    * - leakage over the stable states (pW)

@@ -172,6 +172,63 @@ plan and the work items. This table gives what covers each now.
        in the rise has no fall arc and that A = 0 holds no Y = 1. The hold
        benches are pending.
 
+Review of the plan changes after c2p_1 and the routed block
+-----------------------------------------------------------
+
+The design review's section on the plan changes after c2p_1 and the routed
+block gives findings 14 to 18. All five were taken into the plan and the work
+items, and this table gives what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Finding
+     - Test or run
+   * - 14
+     - Widening the c2 core for speed at the slow corner raises its leakage
+       there far more than its current, so a width study judged on delay and
+       energy alone would pick the leakiest core.
+     - Pending with the sizing of the c2 family, whose study reports delay
+       at the four points, leakage per state and energy against versus_maj3
+       and versus_o21a (``library:stretch:c2p_1_vs_o21a_*`` and the
+       ``c2_1_vs_maj3_*`` rows).
+   * - 15
+     - A back-pressure check that expects a fixed number of held tokens
+       breaks when lctl_1 replaces the stage controllers, and a planted
+       netlist patch loses its context when the stages are rewired.
+     - The token testbench's stall run (``python -m
+       interlockcells.block.simulate --stall``, with and without routed
+       delays, in ``make block-check``) checks the held count exactly. The
+       count is derived from the controllers in the block note and set in
+       one place (``HELD`` in ``interlockcells/block/simulate.py``).
+       ``tests/test_block_simulate.py`` has a count one short and one over,
+       and the planted bug ``tests/cases/block_sim/delay_crossed_lanes.patch``
+       passes the immediate run and fails the stall run.
+   * - 16
+     - versus_maj3 gives the mean of the rise and fall delays, and its
+       0.4 V input edge is longer than the arc that a versus_o21a bench
+       would measure.
+     - Pending with the sizing of the c2 family, which rewrites versus_maj3
+       and adds versus_o21a with every arc printed and edges of 50 ps and
+       5 ns (``library:stretch:c2p_1_vs_o21a_*``).
+   * - 17
+     - Under ``taskset -c 0,1`` Python's ``os.cpu_count()`` gives 8, so the
+       characteriser started 8 workers on 2 CPUs and a cost taken as wall
+       time times workers read four times too high.
+     - The pool is sized by ``os.sched_getaffinity`` (``runner.workers``,
+       checked by ``tests/test_characterise.py``), and the characteriser's
+       summary line gives the ngspice processes' own CPU time from
+       ``getrusage`` over the transient points. The 2-core figures are in the
+       characterisation note (Budgets).
+   * - 18
+     - Magic extracts every p-tap and nfet body outside deep nwell as one
+       substrate node, so a sweep schematic with one body net per point
+       fails LVS at once.
+     - Pending with the PCell sweeps (``library:pcell:*``), whose schematics
+       take one substrate net.
+
 Second review of the plan
 -------------------------
 

@@ -1,9 +1,9 @@
 import argparse
 import os
 import pathlib
-import re
 
 from interlockcells.characterise import bench
+from interlockcells.views.lef import lef_size
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 NEAREST = {"c2_1": "sky130_fd_sc_hd__maj3_1"}
@@ -16,16 +16,6 @@ VERSUS_ROWS = (
     ("leakage (pW)", "c2_leakage_pw", "maj3_leakage_pw", "leakage_ratio"),
 )
 RATIO_TOLERANCE = 1e-3
-
-
-def lef_size(text: str, macro: str) -> tuple[float, float]:
-    block = re.search(rf"MACRO {re.escape(macro)}\b(.*?)END {re.escape(macro)}\b", text, re.S)
-    if block is None:
-        raise ValueError(f"no MACRO {macro}")
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1))
-    if size is None:
-        raise ValueError(f"MACRO {macro} has no SIZE")
-    return float(size.group(1)), float(size.group(2))
 
 
 def versus_rows(cell_area: float, kit_area: float, figures: dict[str, float]) -> list[tuple[str, float, float, float]]:

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from interlockcells.block import simulate as runner
-from interlockcells.block.simulate import (NETLIST, ROOT, SimulationError, plain_names, read_verdict, simulate,
-                                           write_sdf)
+from interlockcells.block.simulate import (HELD, NETLIST, ROOT, SimulationError, plain_names, read_verdict,
+                                           simulate, write_sdf)
 
 
 def routed() -> Path:
@@ -53,6 +53,31 @@ def test_pre_route_netlist_fails_without_reset(tmp_path):
     assert not simulate(ROOT / "block" / "pipeline.v", tmp_path, reset=False).passed
 
 
+# STALLED CONSUMER
+def test_routed_netlist_holds_tokens(tmp_path):
+    verdict = simulate(routed(), tmp_path, held=HELD)
+    assert verdict.passed, verdict.line
+    assert verdict.held == HELD
+
+
+def test_pre_route_netlist_holds_tokens(tmp_path):
+    verdict = simulate(ROOT / "block" / "pipeline.v", tmp_path, held=HELD)
+    assert verdict.passed, verdict.line
+
+
+@pytest.mark.parametrize("held", [HELD - 1, HELD + 1])
+def test_other_held_count_fails(tmp_path, held):
+    verdict = simulate(routed(), tmp_path, held=held)
+    assert not verdict.passed
+    assert verdict.reason == f"held count {HELD} while the consumer stalled at token 0, want {held}"
+
+
+@pytest.mark.parametrize("held, tokens", [(0, 64), (2, 4)])
+def test_stall_run_without_room_fails(tmp_path, held, tokens):
+    with pytest.raises(SimulationError, match="a stall run needs"):
+        simulate(routed(), tmp_path, tokens=tokens, held=held)
+
+
 # PLANTED BUGS
 @pytest.mark.parametrize("patch, reason", [
     ("dout_bits_swapped.patch", r"wrong token|out of order"),
@@ -63,6 +88,25 @@ def test_planted_bug_fails(cases, tmp_path, patch, reason):
     verdict = simulate(planted(cases, tmp_path, patch), tmp_path / "work")
     assert not verdict.passed
     assert re.match(reason, verdict.reason), verdict.line
+
+
+@pytest.mark.parametrize("patch, reason", [
+    ("dout_bits_swapped.patch", r"wrong token|out of order"),
+    ("delay_chain_open.patch", r"x on |stall"),
+    ("ack_join_tied_low.patch", r"held count 0 "),
+    ("delay_crossed_lanes.patch", rf"held count {HELD - 1} while the consumer stalled at token 0, want {HELD}"),
+])
+def test_planted_bug_fails_with_stalled_consumer(cases, tmp_path, patch, reason):
+    verdict = simulate(planted(cases, tmp_path, patch), tmp_path / "work", held=HELD)
+    assert not verdict.passed
+    assert re.match(reason, verdict.reason), verdict.line
+
+
+# The crossed delay only slows lane 3 down while the consumer answers at once, so the immediate
+# run must still pass it. Only the stall run sees the missing held token.
+def test_crossed_delay_passes_immediate_consumer(cases, tmp_path):
+    verdict = simulate(planted(cases, tmp_path, "delay_crossed_lanes.patch"), tmp_path / "work")
+    assert verdict.passed, verdict.line
 
 
 # ROUTED DELAYS
@@ -84,6 +128,12 @@ def short_matched_delays(sdf: str) -> str:
 def test_routed_netlist_passes_with_routed_delays(routed_sdf, tmp_path):
     verdict = simulate(routed(), tmp_path, sdf=routed_sdf)
     assert verdict.passed, verdict.line
+
+
+def test_routed_netlist_holds_tokens_with_routed_delays(routed_sdf, tmp_path):
+    verdict = simulate(routed(), tmp_path, sdf=routed_sdf, held=HELD)
+    assert verdict.passed, verdict.line
+    assert verdict.held == HELD
 
 
 def test_routed_netlist_fails_without_reset_with_routed_delays(routed_sdf, tmp_path):
@@ -158,6 +208,34 @@ def test_colliding_plain_names_fail():
 def test_pass_line(cases):
     verdict = read_verdict((cases / "block_sim" / "pass.log").read_text(), 0)
     assert verdict.passed and verdict.tokens == 64
+
+
+def test_stall_pass_line(cases):
+    verdict = read_verdict((cases / "block_sim" / "stall_pass.log").read_text(), 0, held=2)
+    assert verdict.passed and verdict.tokens == 64 and verdict.held == 2
+
+
+def test_stall_fail_line(cases):
+    verdict = read_verdict((cases / "block_sim" / "stall_fail.log").read_text(), 1, held=2)
+    assert not verdict.passed
+    assert verdict.reason.startswith("held count 1 ")
+
+
+# The stall cases were written for a block that holds 2 tokens.
+@pytest.mark.parametrize("case, message", [
+    ("stall_no_count.log", "has no held count"),
+    ("stall_garbled.log", "cannot read the final line"),
+    ("stall_one_short.log", "counts 1 held tokens, not 2"),
+    ("stall_one_over.log", "counts 3 held tokens, not 2"),
+])
+def test_bad_stall_line_fails(cases, case, message):
+    with pytest.raises(SimulationError, match=message):
+        read_verdict((cases / "block_sim" / case).read_text(), 0, held=2)
+
+
+def test_held_count_without_stall_fails(cases):
+    with pytest.raises(SimulationError, match="without a stall counts held tokens"):
+        read_verdict((cases / "block_sim" / "stall_pass.log").read_text(), 0)
 
 
 def test_fail_line_under_fatal_report(cases):
@@ -235,6 +313,7 @@ def test_vvp_crash_fails(tmp_path, monkeypatch):
     ([], 0, "PASS tokens=64 (as expected)"),
     (["--no-reset"], 0, "FAIL x on AIN=x ROUT=x before the first token (as expected)"),
     (["--expect", "fail"], 1, "PASS tokens=64 (FAIL expected)"),
+    (["--stall"], 0, f"PASS tokens=64 held={HELD} (as expected)"),
 ])
 def test_command_line(tmp_path, monkeypatch, capsys, options, status, verdict):
     arguments = ["simulate", "--netlist", str(routed()), "--work", str(tmp_path), *options]

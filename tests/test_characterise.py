@@ -1,12 +1,14 @@
+import os
+import shutil
 from itertools import product
 from pathlib import Path
 
 import pytest
 
-from interlockcells.characterise import corners, deck, runner
+from interlockcells.characterise import cell, corners, deck, measure, runner
 from interlockcells.characterise.__main__ import lower_gmin
 from interlockcells.characterise.cell import Arc, CellData, InputPower, Table
-from interlockcells.characterise.deck import DeckError, EdgeJob, LeakageJob, Point
+from interlockcells.characterise.deck import DeckError, EdgePoint, Point, Share
 from interlockcells.characterise.function import C2, C2P, FUNCTIONS, Function, FunctionError
 from interlockcells.views import liberty
 
@@ -85,44 +87,61 @@ def test_when_strings():
 
 # DECKS
 
-def test_edge_deck_sets_side_state_before_measured_edge(cases):
-    edge = C2.arcs("A", True)[0]
-    job = EdgeJob(C2, TT, edge, deck.grid()[:1], ROOT / "cells" / "c2_1.cdl", "gmin=1e-15")
-    text = deck.edge_deck(job)
-    assert "Vb b 0 pwl(0 0 '1*step' 0" in text
-    assert "Va a 0 pwl(0 0 't0' 0 't0+ramp' 1.8)" in text
+def share(function, netlist, points=(), edge=None):
+    edge = edge or function.arcs(function.inputs[0], True)[0]
+    return Share(function, TT, netlist, "gmin=1e-15", [EdgePoint(edge, point) for point in points])
+
+
+def test_share_deck_sets_side_state_before_measured_edge():
+    text = deck.share_deck(share(C2, ROOT / "cells" / "c2_1.cdl", [Point(0.01, 0.0005)]))
+    assert "alter @vb[pwl] = [ 0 0 1.05e-09 0 1.1e-09 1.8 ]" in text
+    assert "alter @va[pwl] = [ 0 0 2.1e-09 0 2.11666667e-09 1.8 ]" in text
+    assert "alter cload c=5.000000e-16" in text
     assert "Xdut a b 0 0 vpb vpwr y c2_1" in text
     assert "set num_threads=1" in text
-    assert f"stop after {deck.MAX_STEPS}" in text
+    assert text.count(f"stop after {deck.MAX_STEPS}") == 1
     assert ".options gmin=1e-15" in text
+    assert text.count("\ntran ") == 1
+    assert text.count("\nop\n") == len(C2.stable_pairs())
 
 
-def test_c2p_deck_reaches_the_hold_state(cases):
+def test_one_deck_loads_the_models_once_for_many_points():
+    points = deck.grid()[:3]
+    text = deck.share_deck(share(C2, ROOT / "cells" / "c2_1.cdl", points))
+    assert text.count(".lib ") == 1
+    assert text.count("\ntran ") == 3
+    assert "reset" not in text.split("* leakage")[0]
+
+
+def test_lower_gmin_pass_follows_the_leakage():
+    job = share(C2, ROOT / "cells" / "c2_1.cdl")
+    job.lower_gmin = 1e-16
+    text = deck.share_deck(job)
+    assert text.count("option gmin=1e-16") == len(C2.stable_pairs())
+    assert text.index("option gmin=1e-16") > text.rindex("wrdata leakage_")
+
+
+def test_c2p_deck_reaches_the_hold_state():
     edge = C2P.arcs("B", True)[0]
-    job = EdgeJob(C2P, TT, edge, deck.grid()[:1], ROOT / "cells" / "c2p_1.cdl", "gmin=1e-15")
-    assert job.sequence() == [(0, 0), (1, 0), (1, 1)]
-    text = deck.edge_deck(job)
+    assert deck.sequence(C2P, edge) == [(0, 0), (1, 0), (1, 1)]
+    text = deck.share_deck(share(C2P, ROOT / "cells" / "c2p_1.cdl", [Point(0.01, 0.0005)], edge))
     assert "Xdut a b 0 0 vpb vpwr y c2p_1" in text
-    assert "Vb b 0 pwl(0 0 't0' 0 't0+ramp' 1.8)" in text
+    assert "alter @vb[pwl] = [ 0 0 2.1e-09 0 2.11666667e-09 1.8 ]" in text
 
 
 def test_deck_without_subckt_fails(cases):
-    edge = C2.arcs("A", True)[0]
-    job = EdgeJob(C2, TT, edge, deck.grid()[:1], cases / "characterise" / "no_subckt.spice", "gmin=1e-15")
     with pytest.raises(DeckError, match="no .subckt c2_1"):
-        deck.edge_deck(job)
+        deck.share_deck(share(C2, cases / "characterise" / "no_subckt.spice", [Point(0.01, 0.0005)]))
 
 
 def test_deck_with_missing_port_fails(cases):
-    job = LeakageJob(C2, TT, cases / "characterise" / "missing_port.spice", "gmin=1e-15")
     with pytest.raises(DeckError, match="lacks ports VPB"):
-        deck.leakage_deck(job)
+        deck.share_deck(share(C2, cases / "characterise" / "missing_port.spice"))
 
 
 def test_missing_netlist_fails(tmp_path):
-    job = LeakageJob(C2, TT, tmp_path / "none.spice", "gmin=1e-15")
     with pytest.raises(DeckError, match="not found"):
-        deck.leakage_deck(job)
+        deck.share_deck(share(C2, tmp_path / "none.spice"))
 
 
 def test_grid_is_seven_by_seven():
@@ -132,20 +151,48 @@ def test_grid_is_seven_by_seven():
     assert Point(1.5, 0.01).ramp == pytest.approx(2.5)
 
 
+# STEP RULE
+
+def test_reference_step_is_the_first_liberty_step():
+    assert deck.REFERENCE.step(Point(0.01, 0.0005)) == pytest.approx(0.01 / 0.6 / 20 * 1e-9)
+    assert deck.REFERENCE.step(Point(1.5, 0.0005)) == pytest.approx(2.025e-12)
+
+
+@pytest.mark.parametrize("load, ceiling", [(0.0, True), (0.05, True), (2.0, False)])
+def test_step_ceiling_follows_the_fastest_edge(load, ceiling):
+    rule = deck.CHARACTERISATION
+    ramp_bound = 1.5 / 0.6 * 1e-9 / deck.STEPS_PER_RAMP  # 0.5 ns at the slowest slew
+    step = rule.step(Point(1.5, load))
+    edge = (deck.FASTEST_EDGE + deck.FASTEST_EDGE_PER_PF * load) / deck.STEPS_PER_EDGE
+    assert step == pytest.approx(edge if ceiling else ramp_bound)
+
+
+def test_step_just_past_the_ramp_bound():
+    rule = deck.CHARACTERISATION
+    ceiling = deck.FASTEST_EDGE / deck.STEPS_PER_EDGE
+    crossover = ceiling * deck.STEPS_PER_RAMP / 1e-9 * 0.6  # slew in ns at which the ramp share meets the ceiling
+    assert rule.step(Point(crossover * 1.001, 0.0)) == pytest.approx(ceiling)
+    assert rule.step(Point(crossover * 0.999, 0.0)) == pytest.approx(ceiling * 0.999)
+
+
+def test_step_just_past_the_floor():
+    rule = deck.CHARACTERISATION
+    slew = rule.floor * deck.STEPS_PER_RAMP / 1e-9 * 0.6  # ns at which the ramp share meets the floor
+    assert rule.step(Point(slew * 0.999, 0.0)) == pytest.approx(rule.floor)
+    assert rule.step(Point(slew * 1.001, 0.0)) == pytest.approx(rule.floor * 1.001)
+
+
 # RUNS
 
 def test_device_without_model_fails_with_deck_name(cases, tmp_path):
-    job = LeakageJob(C2, TT, cases / "characterise" / "no_model.spice", "gmin=1e-15")
     with pytest.raises(runner.RunError, match=r"leakage/deck.sp"):
-        runner.run_leakage(job, tmp_path / "leakage")
+        runner.run_share(share(C2, cases / "characterise" / "no_model.spice"), tmp_path / "leakage")
 
 
-def test_step_limit_stops_the_run(cases, tmp_path, monkeypatch):
+def test_step_limit_stops_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "MAX_STEPS", 50)
-    edge = C2.arcs("A", True)[0]
-    job = EdgeJob(C2, TT, edge, [Point(0.01, 0.0005)], ROOT / "cells" / "c2_1.cdl", "gmin=1e-15")
     with pytest.raises(runner.RunError, match="interrupted"):
-        runner.run_edge(job, tmp_path / "edge")
+        runner.run_share(share(C2, ROOT / "cells" / "c2_1.cdl", [Point(0.01, 0.0005)]), tmp_path / "edge")
 
 
 # CORNERS AND OPTIONS
@@ -179,8 +226,8 @@ def test_options_without_gmin_fail(cases):
 
 
 def test_lower_gmin():
-    assert lower_gmin("gmin=1e-15") == "gmin=1e-16"
-    assert lower_gmin("reltol=1e-4 gmin=2e-15") == "reltol=1e-4 gmin=2e-16"
+    assert lower_gmin("gmin=1e-15") == pytest.approx(1e-16)
+    assert lower_gmin("reltol=1e-4 gmin=2e-15") == pytest.approx(2e-16)
     with pytest.raises(corners.CornerError):
         lower_gmin("reltol=1e-4")
 
@@ -235,3 +282,160 @@ def test_liberty_of_other_corner_fails():
     data = cell_data([arc("A", True, True)])
     with pytest.raises(liberty.LibertyError, match="not ss"):
         liberty.library([data], corners.Corner("ss", "ss", 1.6, 100.0))
+
+
+# SWEEP FAULTS
+
+SWEEP = [Point(0.0230506, 0.0005), Point(0.0230506, 0.001301666), Point(0.0531329, 0.0005)]
+NETLIST = ROOT / "build" / "extracted" / "c2_1.spice"
+
+
+def dying_worker(share, folder):
+    """Deliberate test bug: a worker process that exits in the middle of its share."""
+    os._exit(3)
+
+
+def short_worker(share, folder):
+    """Deliberate test bug: a worker that returns one point fewer than its share holds."""
+    result = runner.ShareResult(share.name, points=len(share.points) - 1)
+    return result
+
+
+def without(text: str, line: str, occurrence: int) -> str:
+    """Deck text with the given occurrence of one control line taken out."""
+    lines = text.splitlines()
+    places = [index for index, candidate in enumerate(lines) if candidate.startswith(line)]
+    del lines[places[occurrence]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def swept(tmp_path_factory):
+    assert NETLIST.is_file(), f"extracted netlist missing: {NETLIST} (make extract)"
+    job = share(C2, NETLIST, SWEEP)
+    job.points.append(EdgePoint(C2.quiet("A")[0], Point(0.0230506, deck.QUIET_LOAD)))
+    folder = tmp_path_factory.mktemp("sweep")
+    return job, runner.run_share(job, folder), folder
+
+
+def scaled_load(folder: Path, number: int, factor: float, tmp_path: Path) -> None:
+    """Copy of a run whose load current, and so its charged load, is scaled by factor."""
+    shutil.copytree(folder, tmp_path, dirs_exist_ok=True)
+    path = tmp_path / deck.point_file(number)
+    names, *rows = path.read_text().splitlines()
+    column = names.split().index(deck.LOAD_CURRENT)
+    lines = [names]
+    for row in rows:
+        words = row.split()
+        words[column] = f"{float(words[column]) * factor:.8e}"
+        lines.append(" ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def charged(folder: Path, number: int) -> float:
+    return measure.load(measure.read_columns(folder / deck.point_file(number)), "Y", deck.LOAD_CURRENT, "case")
+
+
+@pytest.mark.parametrize("number, tolerance", [(1, runner.LOAD_TOLERANCE), (3, runner.QUIET_LOAD_TOLERANCE)])
+def test_charged_load_just_past_its_tolerance(swept, tmp_path, number, tolerance):
+    job, _, folder = swept
+    request = job.points[number].point.load
+    actual = charged(folder, number) / request
+    for side in (1, -1):
+        scaled_load(folder, number, (1 + side * tolerance * 0.99) / actual, tmp_path)
+        runner.read_share(job, tmp_path)
+        scaled_load(folder, number, (1 + side * tolerance * 1.01) / actual, tmp_path)
+        with pytest.raises(runner.RunError, match=f"{deck.point_file(number)}: the output charges"):
+            runner.read_share(job, tmp_path)
+
+
+def test_sweep_reads_back_every_point(swept):
+    job, result, _ = swept
+    assert len(result.figures) == len(SWEEP) + 1
+    assert len(result.leakage) == len(C2.stable_pairs())
+    assert result.cpu > 0
+    delays = [result.figures[(C2.tag(point.edge), point.point)].delay for point in job.points]
+    assert delays[1] > delays[0]  # the load took effect
+    assert delays[2] != delays[0]  # and the slew
+
+
+def test_load_alter_that_does_not_take_effect_fails(tmp_path):
+    job = share(C2, NETLIST, SWEEP)
+    runner.simulate(without(deck.share_deck(job), "alter cload", 1), tmp_path)
+    with pytest.raises(runner.RunError, match="charges .* pF, not 0.001302 pF"):
+        runner.read_share(job, tmp_path)
+
+
+def test_pwl_alter_that_does_not_take_effect_fails(tmp_path):
+    job = share(C2, NETLIST, SWEEP)
+    runner.simulate(without(deck.share_deck(job), "alter @va[pwl]", 2), tmp_path)
+    with pytest.raises(runner.RunError, match="point_002.txt: input A crosses half the supply"):
+        runner.read_share(job, tmp_path)
+
+
+def test_same_figures_as_the_point_before_fail(swept, tmp_path):
+    job, _, folder = swept
+    twice = Share(job.function, job.corner, job.netlist, job.options, [job.points[0], job.points[0]])
+    shutil.copytree(folder, tmp_path, dirs_exist_ok=True)
+    shutil.copy(folder / deck.point_file(0), tmp_path / deck.point_file(1))
+    with pytest.raises(runner.RunError, match="the same figures as the point before"):
+        runner.read_share(twice, tmp_path)
+
+
+def test_missing_point_file_fails(swept, tmp_path):
+    job, _, folder = swept
+    shutil.copytree(folder, tmp_path, dirs_exist_ok=True)
+    (tmp_path / deck.point_file(1)).unlink()
+    with pytest.raises(runner.RunError, match="point_001.txt: not written"):
+        runner.read_share(job, tmp_path)
+
+
+def test_worker_that_dies_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "run_share", dying_worker)
+    job = share(C2, NETLIST, SWEEP)
+    with pytest.raises(runner.RunError, match="a worker died"):
+        runner.run_all([(job, tmp_path / "one"), (job, tmp_path / "two")], 2)
+
+
+def test_worker_that_stops_short_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "run_share", short_worker)
+    with pytest.raises(runner.RunError, match="2 of 3 points came back|0 of 3 points came back"):
+        runner.run_all([(share(C2, NETLIST, SWEEP), tmp_path / "one")], 1)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 0", "stopped before the end of the deck"),
+    ("kill -9 $$", "ngspice exited with -9"),
+    ("echo 'share done'; exit 0", "leakage_00.txt: not written"),
+])
+def test_ngspice_that_stops_short_fails(monkeypatch, tmp_path, script, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(runner.RunError, match=message):
+        runner.run_share(share(C2, NETLIST, SWEEP), tmp_path / "run")
+
+
+# WORKERS AND SHARES
+
+def test_pool_follows_the_cpus_this_process_may_use():
+    assert runner.workers() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("count, parts", [(1, 1), (4, 1), (5, 2), (8, 2), (9, 3)])
+def test_plan_gives_every_worker_a_share(count, parts):
+    groups = [cell.group(function, corner, NETLIST, "gmin=1e-15", 1e-16)
+              for function in (C2, C2P) for corner in (TT, corners.Corner("ss", "ss", 1.6, 100.0))]
+    shares = runner.plan(groups, count)
+    assert len(shares) == parts * len(groups)
+    for group in groups:
+        mine = [job for job in shares if job.function is group.function and job.corner == group.corner]
+        assert sorted(point for job in mine for point in map(repr, job.points)) == sorted(map(repr, group.points))
+        assert [job.lower_gmin for job in mine] == [1e-16] + [None] * (parts - 1)
+
+
+def test_plan_without_workers_fails():
+    with pytest.raises(runner.RunError, match="0 workers"):
+        runner.plan([cell.group(C2, TT, NETLIST, "gmin=1e-15")], 0)

@@ -104,7 +104,7 @@ def columns(output_swing=0.0):
 
 
 def test_quiet_edge_energy_and_capacitance():
-    figures = measure.edge_figures(columns(), "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case")
+    figures = measure.edge_figures(columns(), "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
     assert figures.energy == pytest.approx(VDD * 50e-15 * 1e12, rel=1e-3)
     assert figures.capacitance == pytest.approx(2e-3, rel=1e-2)
     assert figures.delay is None
@@ -112,7 +112,7 @@ def test_quiet_edge_energy_and_capacitance():
 
 def test_rising_output_loses_load_charge():
     load = 0.01  # pF
-    figures = measure.edge_figures(columns(output_swing=1.0), "A", "Y", VDD, True, True, 2.0, 0.1, load, "case")
+    figures = measure.edge_figures(columns(output_swing=1.0), "A", "Y", VDD, True, True, 2.0, 0.1, load, "case", VDD * 1e-9)
     assert figures.energy == pytest.approx(VDD * 50e-15 * 1e12 - load * VDD**2, rel=1e-3)
     assert figures.delay == pytest.approx(2.3 - 2.05, abs=1e-3)
 
@@ -121,24 +121,24 @@ def test_rising_output_loses_load_charge():
 def test_quiet_edge_swing_limit(swing, quiet):
     data = columns(output_swing=swing)
     if quiet:
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case")
+        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
     else:
         with pytest.raises(MeasureError, match="quiet edge"):
-            measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case")
+            measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 def test_input_charge_of_wrong_sign_fails():
     data = columns()
     data["i(va)"] = -data["i(va)"]
     with pytest.raises(MeasureError, match="wrong sign"):
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case")
+        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 def test_missing_probe_fails():
     data = columns()
     del data["i(vpb)"]
     with pytest.raises(MeasureError, match="no column i\\(vpb\\)"):
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case")
+        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 # SLOWEST SIDE STATE

@@ -6,7 +6,7 @@ import pytest
 
 from interlockcells import template
 from interlockcells.tech.layers import layer
-from interlockcells.views.lef import lef_text
+from interlockcells.views.lef import lef_size, lef_text
 
 
 def write_cell(path: pathlib.Path, height=5.44, pin_label=True, boundary=True) -> pathlib.Path:
@@ -83,3 +83,28 @@ def test_garbled_gds_fails(tmp_path):
     path.write_bytes(b"not a layout")
     with pytest.raises(RuntimeError):
         lef_text(path, "probe", {"A": "INPUT"})
+
+
+# SIZE
+
+MACROS = """MACRO one
+  SIZE 3.220 BY 5.440 ;
+END one
+MACRO two
+  CLASS CORE ;
+END two
+"""
+
+
+def test_size_of_a_macro():
+    assert lef_size(MACROS, "one") == (3.22, 5.44)
+
+
+def test_missing_macro_fails():
+    with pytest.raises(ValueError, match="no MACRO nokit_cell"):
+        lef_size(MACROS, "nokit_cell")
+
+
+def test_macro_without_size_fails():
+    with pytest.raises(ValueError, match="has no SIZE"):
+        lef_size(MACROS, "two")

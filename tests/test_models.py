@@ -21,17 +21,40 @@ def _report(results):
     )
 
 
-# CELL SCHEMATICS
+# OPERATING POINTS
+# One ngspice process a corner runs every cell size, and the tt one the good sizes too.
+# A size without a model stops the whole run, so each bad size has a process of its own.
 
-@pytest.mark.parametrize("corner, temperature", CORNERS)
-def test_every_cell_size_has_a_model(corner, temperature):
+GOOD = (Size("nfet_01v8", 0.42, 0.15), Size("pfet_01v8_hvt", 0.42, 0.15))
+BAD_WIDTH = Size("nfet_01v8", 0.36, 0.15)  # no model at tt
+BAD_LENGTH = Size("pfet_01v8_hvt", 0.42, 7.0)  # stops at ss
+
+
+def cell_sizes():
     paths = sorted((ROOT / "cells").glob("*.cdl"))
     if not paths:
         pytest.fail("no cells/*.cdl to check")
     sizes = collect_sizes(paths)
     if not sizes:
         pytest.fail("no kit FETs in cells/*.cdl")
-    results = run_operating_points(sorted(sizes), corner, temperature)
+    return sizes
+
+
+@pytest.fixture(scope="module")
+def operating_points():
+    results = {}
+    for corner, temperature in CORNERS:
+        sizes = sorted(set(cell_sizes()) | (set(GOOD) if corner == "tt" else set()))
+        results[corner] = {result.size: result for result in run_operating_points(sizes, corner, temperature)}
+    return results
+
+
+# CELL SCHEMATICS
+
+@pytest.mark.parametrize("corner, temperature", CORNERS)
+def test_every_cell_size_has_a_model(operating_points, corner, temperature):
+    sizes = cell_sizes()
+    results = [operating_points[corner][size] for size in sorted(sizes)]
     print(_report(results))
     failed = [result for result in results if not result.passed]
     assert not failed, _report(failed) + "\nused at: " + "; ".join(
@@ -72,22 +95,19 @@ def test_missing_cdl_fails(tmp_path):
 # RUNNER
 
 def test_known_bad_width_is_reported():
-    good, bad = Size("nfet_01v8", 0.42, 0.15), Size("nfet_01v8", 0.36, 0.15)
-    results = {result.size: result for result in run_operating_points([good, bad], "tt", 25.0)}
-    assert not results[bad].passed
-    assert any("could not find a valid modelname" in problem for problem in results[bad].problems)
+    results = {result.size: result for result in run_operating_points([GOOD[0], BAD_WIDTH], "tt", 25.0)}
+    assert not results[BAD_WIDTH].passed
+    assert any("could not find a valid modelname" in problem for problem in results[BAD_WIDTH].problems)
 
 
 def test_known_bad_length_is_reported_at_ss():
-    bad = Size("pfet_01v8_hvt", 0.42, 7.0)
-    (result,) = run_operating_points([bad], "ss", 100.0)
+    (result,) = run_operating_points([BAD_LENGTH], "ss", 100.0)
     assert not result.passed
     assert any("Pclm" in problem for problem in result.problems)
 
 
-def test_good_sizes_pass_and_conduct():
-    sizes = [Size("nfet_01v8", 0.42, 0.15), Size("pfet_01v8_hvt", 0.42, 0.15)]
-    results = run_operating_points(sizes, "tt", 25.0)
+def test_good_sizes_pass_and_conduct(operating_points):
+    results = [operating_points["tt"][size] for size in GOOD]
     assert all(result.passed for result in results), _report(results)
     assert results[0].current < 0 < results[1].current  # into the nfet's drain, out of the pfet's
 

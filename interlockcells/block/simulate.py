@@ -23,6 +23,9 @@ KIT_LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 TOP = "pipeline_tb"
 TOKENS = 64
 
+# Tokens held while the consumer stalls, in stages 1 and 3. A semi-decoupled controller holds 3.
+HELD = 2
+
 # The kit's functional models carry no delays, and UNIT_DELAY gives its flip-flops one.
 FUNCTIONAL = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 TIMING = ("-gspecify", "-ginterconnect", "-DUNIT_DELAY=#1")
@@ -31,7 +34,7 @@ TIMING = ("-gspecify", "-ginterconnect", "-DUNIT_DELAY=#1")
 KIT_WARNING = re.compile(r"warning: (Timing checks are not supported|Choosing typ expression)")
 SDF_WARNING = re.compile(r"SDF WARNING: \S+: TIMINGCHECK not supported\.")
 
-PASS = re.compile(r"PASS tokens=(\d+)")
+PASS = re.compile(r"PASS tokens=(\d+)(?: held=(\d+))?")
 FAIL = re.compile(r"FAIL (\S.*)")
 FATAL = re.compile(r"FATAL: \S+:\d+: ?")  # vvp's own report after $fatal with no message
 SCOPE = re.compile(r"\s+Time: \d+\s+Scope: \S+")
@@ -58,6 +61,7 @@ class Verdict:
     tokens: int | None
     reason: str | None
     line: str
+    held: int | None = None
 
 
 # VERDICT
@@ -71,8 +75,12 @@ def final_line(output: str) -> str:
     return lines[-1]
 
 
-def read_verdict(output: str, status: int, tokens: int = TOKENS) -> Verdict:
-    """Verdict of one vvp run from its output and exit status."""
+def read_verdict(output: str, status: int, tokens: int = TOKENS, held: int | None = None) -> Verdict:
+    """Verdict of one vvp run from its output and exit status.
+
+    A stall run, one with `held`, must count exactly that many held tokens on its PASS line,
+    and a run without must count none.
+    """
     if status < 0 or status > 1:
         raise SimulationError(f"vvp crashed with exit status {status}")
     line = final_line(output)
@@ -89,7 +97,13 @@ def read_verdict(output: str, status: int, tokens: int = TOKENS) -> Verdict:
         count = int(passed.group(1))
         if count != tokens:
             raise SimulationError(f"final line {line!r} counts {count} tokens, not {tokens}")
-        return Verdict(True, count, None, line)
+        if held is None and passed.group(2) is not None:
+            raise SimulationError(f"final line {line!r} of a run without a stall counts held tokens")
+        if held is not None and passed.group(2) is None:
+            raise SimulationError(f"final line {line!r} of a stall run has no held count")
+        if held is not None and int(passed.group(2)) != held:
+            raise SimulationError(f"final line {line!r} counts {passed.group(2)} held tokens, not {held}")
+        return Verdict(True, count, None, line, held)
     return Verdict(False, None, failed.group(1), line)
 
 
@@ -159,14 +173,20 @@ def plain_names(netlist: str, sdf: str) -> tuple[str, str]:
 
 
 # SIMULATION
-def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS, sdf: Path | None = None) -> Verdict:
+def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS, sdf: Path | None = None,
+             held: int | None = None) -> Verdict:
     """Compile the testbench around a netlist with iverilog, then run it with vvp in `work`.
 
     Without an SDF the kit's functional models are used and every cell has zero delay.
-    With one, the kit's timing models take its routed delays.
+    With one, the kit's timing models take its routed delays. With `held` the consumer
+    stalls at the first token and at the middle one, and the block must take exactly
+    `held` tokens each time, before it answers after random waits.
     """
     if tokens < 1:
         raise SimulationError(f"{tokens} tokens, at least 1 is needed")
+    if held is not None and (held < 1 or tokens <= 2 * held):
+        raise SimulationError(f"a stall run needs at least 1 held token and more than twice as many tokens, "
+                              f"not {held} and {tokens}")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
@@ -196,7 +216,8 @@ def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS
     compiled = work / f"{TOP}.vvp"
     compiled.unlink(missing_ok=True)
     sources = [*kit, *cells, netlist.resolve(), TESTBENCH]
-    command = ["iverilog", "-g2012", *options, "-s", TOP, f"-P{TOP}.TOKENS={tokens}", "-o", str(compiled)]
+    stall = [] if held is None else [f"-P{TOP}.STALL=1", f"-P{TOP}.HELD={held}"]
+    command = ["iverilog", "-g2012", *options, "-s", TOP, f"-P{TOP}.TOKENS={tokens}", *stall, "-o", str(compiled)]
     done = subprocess.run([*command, *map(str, sources)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     messages = (done.stderr + done.stdout).splitlines()
     log = work / "compile.log"
@@ -222,7 +243,7 @@ def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS
         first = (run.stderr.strip().splitlines() or reports)[0]
         raise SimulationError(f"vvp reported: {first}; see {log}")
     try:
-        return read_verdict(run.stdout, run.returncode, tokens)
+        return read_verdict(run.stdout, run.returncode, tokens, held)
     except SimulationError as error:
         raise SimulationError(f"{error}; see {log}") from None
 
@@ -235,11 +256,14 @@ def main() -> None:
                         help="routed tt delays from the .odb, .spef and .sdc next to the netlist")
     parser.add_argument("--work", type=Path, help="default: a folder in build/block_sim")
     parser.add_argument("--tokens", type=int, default=TOKENS)
+    parser.add_argument("--stall", action="store_true",
+                        help=f"the consumer stalls, then answers after random waits; the block must hold {HELD} tokens")
     parser.add_argument("--expect", choices=("pass", "fail"),
                         help="verdict that exits 0; default fail with --no-reset, else pass")
     arguments = parser.parse_args()
 
     folder = ("timing_" if arguments.timing else "") + ("no_reset" if arguments.no_reset else "reset")
+    folder += "_stall" if arguments.stall else ""
     work = arguments.work or WORK / folder
     expect = arguments.expect or ("fail" if arguments.no_reset else "pass")
     try:
@@ -248,7 +272,8 @@ def main() -> None:
             netlist = arguments.netlist
             sdf = write_sdf(netlist.with_suffix(".odb"), netlist.with_suffix(".spef"), netlist.with_suffix(".sdc"),
                             work / "pipeline_tt.sdf")
-        verdict = simulate(arguments.netlist, work, not arguments.no_reset, arguments.tokens, sdf)
+        verdict = simulate(arguments.netlist, work, not arguments.no_reset, arguments.tokens, sdf,
+                           HELD if arguments.stall else None)
     except SimulationError as error:
         print(f"block simulation: error: {error}", file=sys.stderr)
         sys.exit(2)

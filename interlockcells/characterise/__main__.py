@@ -5,19 +5,19 @@ import time
 from pathlib import Path
 
 from interlockcells.characterise import cell, corners, runner
-from interlockcells.characterise.deck import EdgeJob, LeakageJob
 from interlockcells.characterise.function import FUNCTIONS
-from interlockcells.summary import lef_size
 from interlockcells.views import liberty
+from interlockcells.views.lef import lef_size
 
 GMIN = re.compile(r"\bgmin\s*=\s*([0-9.eE+-]+)")
 
 
-def lower_gmin(options: str, factor: float = 10) -> str:
+def lower_gmin(options: str, factor: float = 10) -> float:
+    """The options' gmin divided by factor."""
     match = GMIN.search(options)
     if match is None:
         raise corners.CornerError(f"no gmin in options {options!r}")
-    return GMIN.sub(f"gmin={float(match.group(1)) / factor:g}", options)
+    return float(match.group(1)) / factor
 
 
 def main() -> int:
@@ -34,40 +34,37 @@ def main() -> int:
     options = corners.spice_options()
     chosen = [corners.corner(name) for name in arguments.corner] if arguments.corner else corners.read_corners()
     runs = Path(arguments.runs)
-    planned, checks = [], []
+    count = arguments.workers or runner.workers()
+    groups = []
     for name in arguments.cells:
         if name not in FUNCTIONS:
             raise SystemExit(f"characterise: no function for cell {name}")
-        function = FUNCTIONS[name]
         netlist = Path(arguments.netlists) / f"{name}.spice"
         for corner in chosen:
-            folder = runs / name / corner.label
-            planned += cell.jobs(function, corner, netlist, options, folder)
-            check = LeakageJob(function, corner, netlist, lower_gmin(options), name="leakage_lower_gmin")
-            checks.append((check, folder / check.name))
+            groups.append(cell.group(FUNCTIONS[name], corner, netlist, options, lower_gmin(options)))
+    shares = runner.plan(groups, count)
 
     # SIMULATION
     started = time.monotonic()
-    results = runner.run_all(planned + checks, arguments.workers)
+    results = runner.run_all([(share, runs / share.name) for share in shares], count)
     elapsed = time.monotonic() - started
-    points = sum(len(job.points) for job, _ in planned if isinstance(job, EdgeJob))
 
     # LIBERTY
-    named = dict(zip((str(folder) for _, folder in planned + checks), results))
     report = ["cell corner state leakage_nW lower_gmin_nW ratio"]
+    cpu = points = 0
     for corner in chosen:
         cells = []
         for name in arguments.cells:
             function = FUNCTIONS[name]
-            folder = runs / name / corner.label
-            mine = [named[str(path)] for job, path in planned if path.parent == folder]
+            mine = [result for share, result in zip(shares, results)
+                    if share.function is function and share.corner == corner]
+            merged = cell.merge(function, corner, mine)
+            cpu, points = cpu + merged.cpu, points + merged.points
             width, height = lef_size((Path(arguments.lef) / f"{name}.lef").read_text(), name)
-            cells.append(cell.assemble(function, corner, round(width * height, 6), mine))
-            lower = named[str(folder / "leakage_lower_gmin")].power
-            for pair, power in sorted(cells[-1].leakage.items()):
-                report.append(
-                    f"{name} {corner.label} {function.when(*pair)} {power:.5g} {lower[pair]:.5g} {lower[pair] / power:.4f}"
-                )
+            cells.append(cell.assemble(function, corner, round(width * height, 6), merged))
+            for pair, power in sorted(merged.leakage.items()):
+                lower = merged.lower_gmin[pair]
+                report.append(f"{name} {corner.label} {function.when(*pair)} {power:.5g} {lower:.5g} {lower / power:.4f}")
         path = Path(arguments.lib) / corner.name / f"interlockcells__{corner.label}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty.library(cells, corner))
@@ -76,8 +73,9 @@ def main() -> int:
     (runs / "leakage_gmin.txt").write_text("\n".join(report) + "\n")
     print("\n".join(report))
     print(
-        f"characterised {len(arguments.cells)} cells at {len(chosen)} corners: {len(planned) + len(checks)} ngspice runs,"
-        f" {points} transient points, {elapsed:.0f} s"
+        f"characterised {len(arguments.cells)} cells at {len(chosen)} corners: {len(shares)} ngspice processes"
+        f" on {count} workers, {points} transient points, {cpu:.0f} s of ngspice CPU"
+        f" ({cpu / points:.3f} s a point, model loading included), {elapsed:.0f} s wall"
     )
     return 0
 

@@ -3,11 +3,12 @@ from pathlib import Path
 
 from interlockcells.characterise import deck, measure
 from interlockcells.characterise.corners import Corner
-from interlockcells.characterise.deck import EdgeJob, LeakageJob, Point
+from interlockcells.characterise.deck import EdgePoint, Point, Share
 from interlockcells.characterise.function import Edge, Function
-from interlockcells.characterise.runner import EdgeResult, LeakageResult
+from interlockcells.characterise.runner import ShareResult
 
 CAPACITANCE_SLEW = 3  # grid index of the slew at which pin capacitance is read
+LEAKAGE_AGREEMENT = 1e-6  # share by which two shares' operating points may differ
 
 
 @dataclass
@@ -49,16 +50,38 @@ class CellData:
 
 # JOBS
 
-def jobs(function: Function, corner: Corner, netlist: Path, options: str, folder: Path) -> list[tuple[object, Path]]:
-    """Every ngspice process that one cell needs at one corner, each with its own run folder."""
-    planned = []
+def group(function: Function, corner: Corner, netlist: Path, options: str, lower_gmin: float | None = None) -> Share:
+    """Every point and operating point that one cell needs at one corner, before it is split."""
+    points = []
     for edge in function.edges():
-        points = deck.grid() if edge.switches else deck.quiet_grid()
-        job = EdgeJob(function, corner, edge, points, netlist, options)
-        planned.append((job, folder / job.name))
-    leakage = LeakageJob(function, corner, netlist, options)
-    planned.append((leakage, folder / leakage.name))
-    return planned
+        grid = deck.grid() if edge.switches else deck.quiet_grid()
+        points += [EdgePoint(edge, point) for point in grid]
+    return Share(function, corner, netlist, options, points, lower_gmin=lower_gmin,
+                 name=f"{function.cell}_{corner.name}")
+
+
+def merge(function: Function, corner: Corner, results: list[ShareResult]) -> ShareResult:
+    """One result from the shares of one group; every figure must come exactly once."""
+    merged = ShareResult(f"{function.cell}_{corner.name}")
+    for result in results:
+        twice = set(merged.figures) & set(result.figures)
+        if twice:
+            raise measure.MeasureError(f"{function.cell} {corner.label}: {len(twice)} points came back twice")
+        merged.figures.update(result.figures)
+        if result.lower_gmin:
+            if merged.lower_gmin:
+                raise measure.MeasureError(f"{function.cell} {corner.label}: lower_gmin came back twice")
+            merged.lower_gmin = dict(result.lower_gmin)
+        # Every share runs the same operating points, which must agree.
+        if merged.leakage and any(
+            abs(merged.leakage[pair] - power) > LEAKAGE_AGREEMENT * merged.leakage[pair]
+            for pair, power in result.leakage.items()
+        ):
+            raise measure.MeasureError(f"{function.cell} {corner.label}: the shares' leakage differs")
+        merged.leakage = merged.leakage or dict(result.leakage)
+        merged.cpu += result.cpu
+        merged.points += result.points
+    return merged
 
 
 # ASSEMBLY
@@ -75,16 +98,17 @@ def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], attribut
     return rows
 
 
-def assemble(function: Function, corner: Corner, area: float, results: list) -> CellData:
+def assemble(function: Function, corner: Corner, area: float, result: ShareResult) -> CellData:
     data = CellData(function, corner, area)
-    by_name = {result.name: result for result in results}
     edges = function.edges()
 
     def figures_of(edge: Edge) -> dict[Point, measure.EdgeFigures]:
-        result = by_name.get(function.tag(edge))
-        if not isinstance(result, EdgeResult):
-            raise measure.MeasureError(f"{function.cell} {corner.label}: no result for {function.tag(edge)}")
-        return result.figures
+        tag = function.tag(edge)
+        grid = deck.grid() if edge.switches else deck.quiet_grid()
+        missing = [point for point in grid if (tag, point) not in result.figures]
+        if missing:
+            raise measure.MeasureError(f"{function.cell} {corner.label}: {tag} lacks {len(missing)} points")
+        return {point: result.figures[(tag, point)] for point in grid}
 
     # DELAY ARCS
     for pin in function.inputs:
@@ -130,11 +154,8 @@ def assemble(function: Function, corner: Corner, area: float, results: list) -> 
             data.input_power.append(InputPower(pin, when, energies.get(True), energies.get(False)))
 
     # LEAKAGE
-    leakage = [result for result in results if isinstance(result, LeakageResult)]
-    if len(leakage) != 1:
-        raise measure.MeasureError(f"{function.cell} {corner.label}: {len(leakage)} leakage results, not one")
-    missing = set(function.stable_pairs()) - set(leakage[0].power)
+    missing = set(function.stable_pairs()) - set(result.leakage)
     if missing:
         raise measure.MeasureError(f"{function.cell} {corner.label}: no leakage for {len(missing)} states")
-    data.leakage = dict(leakage[0].power)
+    data.leakage = dict(result.leakage)
     return data

@@ -18,10 +18,41 @@ SETTLE = 1.0  # ns, at the smallest load
 SETTLE_PER_PF = 100.0  # ns, output RC at the slow corner with margin
 QUIET_LOAD = LOADS[0]
 MAX_STEPS = 100000  # timepoints of one transient
-MAX_STEP_FLOOR = 0.5e-12
-MAX_STEP_CEILING = 2e-12  # s, at no load
-MAX_STEP_PER_PF = 50e-12  # s, output edges slow with load
-STEP_PER_RAMP = 20
+LOAD_CURRENT = "@cload[i]"  # saved, so that every point can show its load
+
+# MAX STEP
+
+@dataclass(frozen=True)
+class StepRule:
+    """Max step of a transient: a share of the input ramp, at most a ceiling that grows with the load."""
+
+    ramp_share: float
+    floor: float  # s
+    ceiling: float  # s, at no load
+    ceiling_per_pf: float  # s
+
+    def step(self, point: "Point") -> float:
+        ceiling = self.ceiling + self.ceiling_per_pf * point.load
+        return min(max(point.ramp * 1e-9 * self.ramp_share, self.floor), ceiling)
+
+
+# The fine step of the first Liberty, which the reference runs keep.
+REFERENCE = StepRule(ramp_share=1 / 20, floor=0.5e-12, ceiling=2e-12, ceiling_per_pf=50e-12)
+
+# Delays and slews are read between timepoints, so the step follows the output edge, the
+# fastest of the library at each load: a 20-80% time of 30 ps at no load and 4 ns a pF
+# more (c2_1's fall at tt). A linear read of an RC edge is off by about (step / edge)^2 / 6
+# of the edge, so ten steps an edge keep a crossing within 0.2% of it.
+FASTEST_EDGE = 30e-12  # s
+FASTEST_EDGE_PER_PF = 4e-9  # s
+STEPS_PER_EDGE = 10
+STEPS_PER_RAMP = 5
+CHARACTERISATION = StepRule(
+    ramp_share=1 / STEPS_PER_RAMP,
+    floor=0.5e-12,
+    ceiling=FASTEST_EDGE / STEPS_PER_EDGE,
+    ceiling_per_pf=FASTEST_EDGE_PER_PF / STEPS_PER_EDGE,
+)
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0"}
 
@@ -44,46 +75,47 @@ class Point:
         return SETTLE + SETTLE_PER_PF * self.load
 
 
-@dataclass
-class EdgeJob:
-    """One ngspice process: one edge of one cell at one corner, over grid points."""
+@dataclass(frozen=True)
+class EdgePoint:
+    """One transient: one input edge of a cell at one grid point."""
 
-    function: Function
-    corner: Corner
     edge: Edge
-    points: list[Point]
-    netlist: Path
-    options: str
-    name: str = ""
-
-    def __post_init__(self):
-        if not self.name:
-            self.name = self.function.tag(self.edge)
-
-    def sequence(self) -> list[tuple[int, ...]]:
-        """Input vectors from power-up to just after the measured edge."""
-        function, edge = self.function, self.edge
-        path = function.paths().get((edge.vector, edge.state))
-        if path is None:
-            raise DeckError(f"{function.cell}: {function.describe(edge.vector, edge.state)} cannot be reached")
-        index = function.inputs.index(edge.pin)
-        return path + [tuple(value ^ (position == index) for position, value in enumerate(edge.vector))]
-
-    def timing(self, point: Point) -> tuple[float, float]:
-        """Measured edge start and transient stop, in ns."""
-        start = (len(self.sequence()) - 1) * point.settle
-        return start, start + point.ramp + point.settle
+    point: Point
 
 
 @dataclass
-class LeakageJob:
-    """One ngspice process: an operating point for every stable state of one cell."""
+class Share:
+    """One ngspice process: points and operating points of one netlist at one corner.
+
+    The models are loaded once. Each transient point is set by alter of the load and of
+    every input's pwl vector, so nothing is parsed again between points. Operating points
+    of every stable pair follow, for leakage.
+    """
 
     function: Function
     corner: Corner
     netlist: Path
     options: str
-    name: str = "leakage"
+    points: list[EdgePoint]
+    lower_gmin: float | None = None  # operating points again at this gmin, after the first pass
+    rule: StepRule = CHARACTERISATION
+    name: str = "share"
+
+
+def sequence(function: Function, edge: Edge) -> list[tuple[int, ...]]:
+    """Input vectors from power-up to just after the measured edge."""
+    path = function.paths().get((edge.vector, edge.state))
+    if path is None:
+        raise DeckError(f"{function.cell}: {function.describe(edge.vector, edge.state)} cannot be reached")
+    index = function.inputs.index(edge.pin)
+    return path + [tuple(value ^ (position == index) for position, value in enumerate(edge.vector))]
+
+
+def timing(function: Function, job: EdgePoint) -> tuple[float, float]:
+    """Measured edge start and transient stop, in ns."""
+    point = job.point
+    start = (len(sequence(function, job.edge)) - 1) * point.settle
+    return start, start + point.ramp + point.settle
 
 
 def grid() -> list[Point]:
@@ -121,70 +153,99 @@ def storage_probe(name: str) -> str:
     return f"v(xdut.{name})"
 
 
-# TRANSIENT DECK
+# SHARE DECK
 
 def _seconds(value_ns: float) -> str:
     return f"{value_ns * 1e-9:.6e}"
 
 
-def _source(pin: str, levels: list[tuple[float, int]], vdd: float, measured: bool) -> str:
-    """PWL source: levels are (edge time in ns, level after it); the measured edge uses {ramp}."""
-    words = ["0", f"{levels[0][1] * vdd:g}"]
-    for index, (time, level) in enumerate(levels[1:], start=1):
-        last = measured and index == len(levels) - 1
-        start = "t0" if last else f"{time:g}*step"
-        ramp = "ramp" if last else _seconds(PREFIX_RAMP)
-        previous = levels[index - 1][1] * vdd
-        words += [f"'{start}'", f"{previous:g}", f"'{start}+{ramp}'", f"{level * vdd:g}"]
-    return f"V{pin.lower()} {pin.lower()} 0 pwl({' '.join(words)})"
+def pwl(function: Function, job: EdgePoint, pin: str, vdd: float) -> list[float]:
+    """Time and voltage pairs of one input, in s and V; only the measured edge takes the point's ramp."""
+    vectors = sequence(function, job.edge)
+    position = function.inputs.index(pin)
+    point = job.point
+    words = [0.0, vectors[0][position] * vdd]
+    for step in range(1, len(vectors)):
+        before, after = vectors[step - 1][position], vectors[step][position]
+        if before == after:
+            continue
+        measured = step == len(vectors) - 1
+        start = step * point.settle * 1e-9
+        ramp = (point.ramp if measured else PREFIX_RAMP) * 1e-9
+        words += [start, before * vdd, start + ramp, after * vdd]
+    return words
 
 
-def edge_deck(job: EdgeJob) -> str:
-    function, corner, edge = job.function, job.corner, job.edge
-    sequence = job.sequence()
+def _vector(words: list[float]) -> str:
+    return " ".join(f"{word:.9g}" for word in words)
+
+
+def probes(function: Function) -> str:
+    pins = [pin.lower() for pin in function.inputs]
+    output = function.output.lower()
+    return " ".join(
+        [*(f"v({pin})" for pin in pins), f"v({output})", "i(vpwr)", "i(vpb)", *(f"i(v{pin})" for pin in pins), LOAD_CURRENT]
+    )
+
+
+def leakage_probes(function: Function) -> str:
+    output = function.output.lower()
+    return " ".join(["i(vpwr)", "i(vpb)", f"v({output})"] + [storage_probe(name) for name, _ in function.storage])
+
+
+def share_deck(share: Share) -> str:
+    function, corner = share.function, share.corner
     vdd = corner.vdd
-    edges_before = len(sequence) - 1
-
+    output = function.output.lower()
     lines = [
-        f"* {function.cell} {corner.label} {job.name}",
-        deck_header(corner.process, corner.temperature, job.options),
-        f'.include "{Path(job.netlist).resolve()}"',
-        f".param vdd={vdd:g} slew={_seconds(job.points[0].slew)} load={job.points[0].load * 1e-12:.6e}"
-        f" step={_seconds(job.points[0].settle)}",
-        ".param ramp='slew*" + f"{RAMP_PER_SLEW:.10g}" + "'" + f" t0='{edges_before}*step'",
+        f"* {function.cell} {corner.label} {share.name}",
+        deck_header(corner.process, corner.temperature, share.options),
+        f'.include "{Path(share.netlist).resolve()}"',
+        f".param vdd={vdd:g} state=0 " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
         "VPWR vpwr 0 {vdd}",
         "VPB vpb 0 {vdd}",
     ]
+    for pin in function.inputs:
+        level = f"{{level_{pin.lower()}*vdd}}"
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
+    lines += [instance(function, share.netlist), f"Cload {output} 0 {QUIET_LOAD * 1e-12:.6e}"]
 
-    # INPUT SOURCES
-    for position, pin in enumerate(function.inputs):
-        levels = [(0.0, sequence[0][position])]
-        for step, vector in enumerate(sequence[1:], start=1):
-            if vector[position] != sequence[step - 1][position]:
-                levels.append((float(step), vector[position]))
-        lines.append(_source(pin, levels, vdd, measured=pin == edge.pin))
-    lines += [instance(function, job.netlist), f"Cload {function.output.lower()} 0 {{load}}"]
+    # The nodeset picks the stored state of a leakage operating point. Every transient
+    # starts from a vector that forces the state, where it is only a first guess.
+    nodeset = [f"v({output})={{state*vdd}}"]
+    for name, inverted in function.storage:
+        nodeset.append(f"{storage_probe(name)}={{(1-state)*vdd}}" if inverted else f"{storage_probe(name)}={{state*vdd}}")
+    lines.append(".nodeset " + " ".join(nodeset))
+    lines.append(f".save all {LOAD_CURRENT}")
 
-    # SWEEP
-    probes = " ".join(
-        [f"v({edge.pin.lower()})", f"v({function.output.lower()})", "i(vpwr)", "i(vpb)", f"i(v{edge.pin.lower()})"]
-    )
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for number, point in enumerate(job.points):
-        _, tstop = job.timing(point)
-        ceiling = MAX_STEP_CEILING + MAX_STEP_PER_PF * point.load
-        max_step = min(max(point.ramp * 1e-9 / STEP_PER_RAMP, MAX_STEP_FLOOR), ceiling)
+    # TRANSIENT POINTS
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"stop after {MAX_STEPS}"]
+    for number, job in enumerate(share.points):
+        _, stop = timing(function, job)
         lines += [
-            f"alterparam slew={_seconds(point.slew)}",
-            f"alterparam load={point.load * 1e-12:.6e}",
-            f"alterparam step={_seconds(point.settle)}",
-            "reset",
-            f"stop after {MAX_STEPS}",
-            f"tran {_seconds(tstop / 1000)} {_seconds(tstop)} 0 {max_step:.3e}",
-            f"wrdata {point_file(number)} {probes}",
+            f"* {function.tag(job.edge)} slew {job.point.slew:g} load {job.point.load:g}",
+            f"alter cload c={job.point.load * 1e-12:.6e}",
+            *(f"alter @v{pin.lower()}[pwl] = [ {_vector(pwl(function, job, pin, vdd))} ]" for pin in function.inputs),
+            f"tran {_seconds(stop / 1000)} {_seconds(stop)} 0 {share.rule.step(job.point):.4e}",
+            f"wrdata {point_file(number)} {probes(function)}",
             "destroy all",
         ]
-    lines += [".endc", ".end", ""]
+
+    # OPERATING POINTS
+    # reset takes back every alter, so these come after the transients.
+    passes = [("leakage", None)]
+    if share.lower_gmin is not None:
+        passes.append(("lower_gmin", share.lower_gmin))
+    for prefix, gmin in passes:
+        for number, (vector, state) in enumerate(function.stable_pairs()):
+            lines.append(f"* {prefix} {function.describe(vector, state)}")
+            for pin, value in zip(function.inputs, vector):
+                lines.append(f"alterparam level_{pin.lower()}={value}")
+            lines += [f"alterparam state={state}", "reset"]
+            if gmin is not None:
+                lines.append(f"option gmin={gmin:g}")
+            lines += ["op", f"wrdata {leakage_file(prefix, number)} {leakage_probes(function)}", "destroy all"]
+    lines += ["echo share done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -192,39 +253,5 @@ def point_file(number: int) -> str:
     return f"point_{number:03d}.txt"
 
 
-# LEAKAGE DECK
-
-def leakage_deck(job: LeakageJob) -> str:
-    function, corner = job.function, job.corner
-    vdd = corner.vdd
-    pairs = function.stable_pairs()
-    output = function.output.lower()
-    lines = [
-        f"* {function.cell} {corner.label} {job.name}",
-        deck_header(corner.process, corner.temperature, job.options),
-        f'.include "{Path(job.netlist).resolve()}"',
-        ".param vdd=" + f"{vdd:g} state=0 "
-        + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
-        "VPWR vpwr 0 {vdd}",
-        "VPB vpb 0 {vdd}",
-    ]
-    for pin in function.inputs:
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 {{level_{pin.lower()}*vdd}}")
-    lines.append(instance(function, job.netlist))
-    nodeset = [f"v({output})={{state*vdd}}"]
-    for name, inverted in function.storage:
-        nodeset.append(f"{storage_probe(name)}={{(1-state)*vdd}}" if inverted else f"{storage_probe(name)}={{state*vdd}}")
-    lines.append(".nodeset " + " ".join(nodeset))
-
-    probes = " ".join(["i(vpwr)", "i(vpb)", f"v({output})"] + [storage_probe(name) for name, _ in function.storage])
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for number, (vector, state) in enumerate(pairs):
-        for pin, value in zip(function.inputs, vector):
-            lines.append(f"alterparam level_{pin.lower()}={value}")
-        lines += [f"alterparam state={state}", "reset", "op", f"wrdata {leakage_file(number)} {probes}", "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def leakage_file(number: int) -> str:
-    return f"leakage_{number:02d}.txt"
+def leakage_file(prefix: str, number: int) -> str:
+    return f"{prefix}_{number:02d}.txt"

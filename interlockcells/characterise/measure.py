@@ -10,7 +10,6 @@ DELAY_LEVEL = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 SETTLED = 0.01  # share of the supply from the final rail
-BASELINE = 0.1  # ns of supply current before the edge taken as leakage
 QUIET_WINDOW = 1.0  # ns after the ramp for edges that leave the output as it is
 QUIET_SWING = 0.2  # share of the supply that the output may move on a quiet edge
 STATE_TOLERANCE = 0.1  # share of the supply between an operating point's output and its rail
@@ -131,7 +130,7 @@ def mean(time, values, start, end) -> float:
 class EdgeFigures:
     delay: float | None  # ns
     transition: float | None  # ns
-    energy: float  # pJ, less leakage and, on a rising output, the load's C V^2
+    energy: float  # pJ, less leakage and, on a rising output, the charge that the load takes from the supply
     capacitance: float  # pF, input charge over swing
 
 
@@ -146,8 +145,14 @@ def edge_figures(
     ramp: float,
     load: float,
     source: str,
+    leakage: float,
 ) -> EdgeFigures:
-    """Figures of one input edge; times in ns, load in pF; output_rising None for a quiet edge."""
+    """Figures of one input edge; times in ns, load in pF, leakage in W; output_rising None for a quiet edge.
+
+    Leakage comes from the operating point of the state before the edge. The supply current
+    just before the edge is no measure of it: it still carries the tail of the last edge and,
+    at a coarse step, the trapezoidal rule's ringing.
+    """
     time = column(columns, "time", source) * 1e9
     pin_voltage = column(columns, f"v({pin.lower()})", source)
     output_voltage = column(columns, f"v({output.lower()})", source)
@@ -168,11 +173,12 @@ def edge_figures(
             measured_transition = transition(time, output_voltage, vdd, output_rising, start)
             end = max(start + ramp, settled(time, output_voltage, vdd, output_rising, start))
             end = min(end + measured_transition, time[-1])
-        leakage = mean(time, supply_power, start - BASELINE, start)
         energy = integral(time, supply_power, start, end) - leakage * (end - start)  # W ns
         energy = energy * 1e3  # pJ
         if output_rising:
-            energy -= load * vdd**2
+            # The load's own charge, as far as the output has risen by the window's end.
+            swing = np.interp(end, time, output_voltage) - np.interp(start, time, output_voltage)
+            energy -= load * vdd * swing
         charge = integral(time, pin_current, start, end) * 1e3  # pC
     except MeasureError as error:
         raise MeasureError(f"{source}: {error}") from None
@@ -181,6 +187,18 @@ def edge_figures(
     if capacitance <= 0:
         raise MeasureError(f"{source}: input charge {charge:g} pC has the wrong sign for a {'rising' if rising else 'falling'} edge")
     return EdgeFigures(measured_delay, measured_transition, energy, capacitance)
+
+
+def load(columns: dict[str, np.ndarray], output: str, current: str, source: str) -> float:
+    """Load capacitance in pF from its own current: the least-squares ratio of charge to the output's excursion."""
+    time = column(columns, "time", source)
+    voltage = column(columns, f"v({output.lower()})", source)
+    flow = column(columns, current, source)
+    charge = np.concatenate(([0.0], np.cumsum((flow[1:] + flow[:-1]) * np.diff(time) / 2)))
+    excursion = voltage - voltage[0]
+    if np.max(np.abs(excursion)) == 0:
+        raise MeasureError(f"{source}: the output never moves, so the load cannot be measured")
+    return float(np.sum(charge * excursion) / np.sum(excursion**2) * 1e12)
 
 
 def check_state(output: float, state: int, vdd: float, what: str) -> None:

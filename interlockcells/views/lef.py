@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import re
 
 import klayout.db as db
 
@@ -9,6 +10,16 @@ from interlockcells.tech.layers import layer
 SITE = "interlockdbl"
 SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER"}
 WELLS = {"VPB": ("nwell", "nwell.drawing", "POWER"), "VNB": ("pwell", "pwell.pin", "GROUND")}
+
+
+def lef_size(text: str, macro: str) -> tuple[float, float]:
+    block = re.search(rf"MACRO {re.escape(macro)}\b(.*?)END {re.escape(macro)}\b", text, re.S)
+    if block is None:
+        raise ValueError(f"no MACRO {macro}")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1))
+    if size is None:
+        raise ValueError(f"MACRO {macro} has no SIZE")
+    return float(size.group(1)), float(size.group(2))
 
 
 def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:

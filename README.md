@@ -21,7 +21,7 @@ make          # rebuilds every cell and its LEF, runs versus_maj3, routes and ch
 make test     # rebuilds cells, Liberty and the routed block, prints signoff/pending, runs pytest and signoff
 ```
 
-These two commands are the whole set-up: each makes the project venv when it is missing. `make lib` characterises the extracted cells at tt and ss and writes Liberty and Verilog `specify`, and `make block` runs ORFS on the test pipeline into `build/block/` on every core that `nproc` gives.
+These two commands are the whole set-up: each makes the project venv when it is missing. `make test` ends with the wall time of each stage (venv, cells, extraction, characterisation, block, pytest, signoff), and pytest lists its ten slowest tests. `make lib` characterises the extracted cells at tt and ss and writes Liberty and Verilog `specify`, with one ngspice process for each cell and corner (more when there are more CPUs than those), sized by the CPUs that the process may use, and `make block` runs ORFS on the test pipeline into `build/block/` on every core that `nproc` gives.
 
 `make test` runs `signoff run signoff/interlockcells.toml` on what it has just built and fails when signoff fails. signoff is a tool the project needs. It is installed on the machine and is not part of this repository.
 
