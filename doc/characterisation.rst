@@ -182,7 +182,7 @@ load's charge is taken as far as the output has risen within the window.
 Budgets
 -------
 
-Both sweeps were run side by side in one session on the same machine, pinned
+Both sweeps were run one after the other on the same machine, pinned
 to two CPUs (``taskset -c 0,1``, 2 workers), on the netlists extracted from
 the c2 family of main at 584092b, 980 transient points of c2_1 and c2p_1 at
 tt and ss.
@@ -308,4 +308,6 @@ at 1e-15 S, at both corners, so the figures are the devices' and not the
 solver's.
 
 signoff's arcs check simulates the tables again at its own grid points and
-passes at both corners, with delays and slews within 0.5% in this run.
+passes at both corners. In the signoff run on this Liberty every delay and
+slew lay within 0.4% of ngspice, the largest being c2_1's A to Y rise slew at
+ss (2727 ps in the table, 2737 ps in ngspice).
