@@ -359,18 +359,29 @@ def test_sweep_reads_back_every_point(swept):
     assert delays[2] != delays[0]  # and the slew
 
 
-def test_load_alter_that_does_not_take_effect_fails(tmp_path):
+@pytest.fixture(scope="module")
+def unaltered(tmp_path_factory):
+    """One run whose deck lacks the load alter of the second point and the A alter of the third."""
     job = share(C2, NETLIST, SWEEP)
-    runner.simulate(without(deck.share_deck(job), "alter cload", 1), tmp_path)
-    with pytest.raises(runner.RunError, match="charges .* pF, not 0.001302 pF"):
-        runner.read_share(job, tmp_path)
+    text = without(without(deck.share_deck(job), "alter cload", 1), "alter @va[pwl]", 2)
+    folder = tmp_path_factory.mktemp("unaltered")
+    runner.simulate(text, folder)
+    return job, folder
 
 
-def test_pwl_alter_that_does_not_take_effect_fails(tmp_path):
-    job = share(C2, NETLIST, SWEEP)
-    runner.simulate(without(deck.share_deck(job), "alter @va[pwl]", 2), tmp_path)
-    with pytest.raises(runner.RunError, match="point_002.txt: input A crosses half the supply"):
-        runner.read_share(job, tmp_path)
+def test_load_alter_that_does_not_take_effect_fails(unaltered):
+    job, folder = unaltered
+    with pytest.raises(runner.RunError, match="point_001.txt: the output charges .* pF, not 0.001302 pF"):
+        runner.read_share(job, folder)
+
+
+def test_pwl_alter_that_does_not_take_effect_fails(unaltered, tmp_path):
+    job, folder = unaltered
+    shutil.copytree(folder, tmp_path, dirs_exist_ok=True)
+    shutil.copy(folder / deck.point_file(2), tmp_path / deck.point_file(1))
+    third = Share(job.function, job.corner, job.netlist, job.options, [job.points[0], job.points[2]])
+    with pytest.raises(runner.RunError, match="point_001.txt: input A crosses half the supply"):
+        runner.read_share(third, tmp_path)
 
 
 def test_same_figures_as_the_point_before_fail(swept, tmp_path):
