@@ -101,8 +101,9 @@ so that an ``alter`` that did not take effect cannot pass as a point:
   requested 20-80% slew, within 0.1% of the ramp,
 - the load, measured from its own current (``@cload[i]``) as charge over the
   output's excursion, is within 1% of the request on a switching edge and
-  within 25% on a quiet one, whose output moves by tens of microvolts (the
-  grid's loads are 2.6 times apart),
+  within 25% on a quiet one. A quiet edge moves the output by 0.04 to 0.7 mV,
+  where the measured load of c2_1 and c2p_1 read up to 5.9% off (0.03% on
+  switching edges), and the grid's loads are 2.6 times apart,
 - no point gives exactly the figures of the point before it.
 
 Every transient is bounded by ``stop after 100000`` timepoints. A run that

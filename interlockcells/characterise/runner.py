@@ -15,8 +15,8 @@ from interlockcells.characterise.function import Function
 STOP_TOLERANCE = 1e-6  # share of the stop time that the last row may fall short
 RAMP_TOLERANCE = 1e-3  # share of the ramp between the measured input edge and the request
 LOAD_TOLERANCE = 0.01  # share of the load between the charged and the requested one
-# On a quiet edge the output moves by tens of microvolts, where the first backward-Euler
-# step after each breakpoint upsets the charge balance by a few percent. The grid's loads
+# A quiet edge moves the output by 0.04 to 0.7 mV, and charge over that excursion read up
+# to 5.9% off the request for c2_1 and c2p_1 (0.03% on switching edges). The grid's loads
 # are 2.6 times apart, so 25% still tells each load from its neighbours.
 QUIET_LOAD_TOLERANCE = 0.25
 DONE = "share done"
