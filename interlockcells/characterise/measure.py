@@ -120,10 +120,6 @@ def integral(time: np.ndarray, values: np.ndarray, start: float, end: float) -> 
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
 
 
-def mean(time, values, start, end) -> float:
-    return integral(time, values, start, end) / (end - start)
-
-
 # ONE EDGE
 
 @dataclass(frozen=True)

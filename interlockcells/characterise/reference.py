@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from interlockcells.characterise import cell, corners, deck, runner
-from interlockcells.characterise.deck import EdgePoint, Share, StepRule
+from interlockcells.characterise.deck import Share, StepRule
 from interlockcells.characterise.function import FUNCTIONS
 from interlockcells.numbers import finite
 
