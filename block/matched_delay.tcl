@@ -143,7 +143,7 @@ proc request_side {lane stage} {
         set ends [end_pins $lane $stage GATE]
         set end_option -fall_to
         set end_edge v
-        lappend expected $next.request_reset/X ^ $next.admit/A ^ $next.admit/Y ^ \
+        lappend expected $next.admit/A ^ $next.admit/Y ^ \
             $next.controller/A ^ $next.controller/Y ^ $next.latch_gate/Y v
     } else {
         set ends [list ROUT [get_ports ROUT]]
@@ -271,7 +271,7 @@ foreach library [get_libs *] {
         fail "library [get_name $library] is not at $corner"
     }
 }
-foreach cell {c2_1 c2p_1} {
+foreach cell {c2_1 c2p_1 c2rn_1} {
     set found [get_lib_cells -quiet */$cell]
     if {[llength $found] != 1} {
         fail "$cell is in [llength $found] libraries, not 1"
@@ -320,16 +320,15 @@ dict for {role instances} $listed {
 #     request + lead >= data + setup
 #
 #   request  min, controller i Y rising to a GATE of stage i+1 falling, through the matched
-#            delay, launch B to Y, request_reset, admit and controller i+1 A to Y and latch_gate
+#            delay, launch B to Y, admit and controller i+1 A to Y and latch_gate
 #            (to ROUT through the request join for the output)
 #   lead     min time by which latch i's D settled before controller i's Y rose
 #   data     max, latch i D to Q and the chi gates to a D of stage i+1 (a DOUT bit for the output)
 #   setup    max, the kit's dlxtp_1 setup of D to GATE falling (none at DOUT)
 #
-# The environment sets DIN before RIN, so stage 1's lead is controller 1's own A to Y. Neither
-# request_reset nor admit is credited. A later stage carries the lead that the link before it
-# leaves at its controller's Y, because the earlier link only proves that D settled before GATE
-# fell. That lead is capped at the controller's own A to Y, so that no link gets more credit than
+# The environment sets DIN before RIN, so stage 1's lead is controller 1's own A to Y. Admit is
+# not credited. A later stage carries the lead that the link before it leaves at its
+# controller's Y, because the earlier link only proves that D settled before GATE fell. That lead is capped at the controller's own A to Y, so that no link gets more credit than
 # stage 1.
 # Data that waited at a closed latch i is launched when the latch opens instead. Controller i can
 # rise again only after admit has seen its falling edge drain the matched delay, and its request

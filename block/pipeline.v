@@ -1,4 +1,4 @@
-// Three-stage four-phase bundled-data pipeline of four byte lanes, built from c2_1, c2p_1 and kit cells.
+// Three-stage four-phase bundled-data pipeline of four byte lanes, built from c2_1, c2p_1, c2rn_1 and kit cells.
 
 module pipeline (
     input         RESET_B,
@@ -87,26 +87,23 @@ module stage (
     output       request_out,
     output [7:0] data_out
 );
-    wire       request_gated;
     wire       delay_empty;
     wire       admitted;
-    wire       ack_gated;
+    wire       next_empty;
     wire       gate;
     wire [7:0] latched;
     wire [7:0] kept;
     wire [3:0] delay;
 
-    // RESET
-    // Both request and acknowledge are held low, so admit, controller and launch all fall to 0.
-    sky130_fd_sc_hd__and2_1 request_reset (.A(request_in), .B(reset_b), .X(request_gated));
-    sky130_fd_sc_hd__nor2b_1 ack_reset (.A(next_done), .B_N(reset_b), .Y(ack_gated));
-
     // CONTROLLER
     // A request is admitted only once the matched delay has drained. Done then rises with delay[3]
-    // low, so launch cannot raise the next request before a full matched delay.
+    // low, so launch cannot raise the next request before a full matched delay. Reset clears done
+    // in the controller itself, and with it launch, the next stage's admit and the matched delay;
+    // the environment holds RIN and AOUT low meanwhile.
     sky130_fd_sc_hd__inv_1 drained (.A(delay[3]), .Y(delay_empty));
-    c2p_1 admit (.A(request_gated), .B(delay_empty), .Y(admitted));
-    c2_1 controller (.A(admitted), .B(ack_gated), .Y(done));
+    sky130_fd_sc_hd__inv_1 next_invert (.A(next_done), .Y(next_empty));
+    c2p_1 admit (.A(request_in), .B(delay_empty), .Y(admitted));
+    c2rn_1 controller (.A(admitted), .B(next_empty), .RESET_B(reset_b), .Y(done));
     sky130_fd_sc_hd__clkinv_2 latch_gate (.A(done), .Y(gate));
 
     // LATCHES

@@ -5,8 +5,8 @@ The test block is a three-stage four-phase bundled-data pipeline, four byte
 lanes wide, in structural Verilog (``block/pipeline.v``). It places our cells
 among sky130_fd_sc_hd cells in a dense ORFS block, so that every cell of the
 library is routed, checked by signoff's routed check and simulated as a
-netlist on the day it is drawn. Two of our cells are used: c2_1 as the
-stage controller and in the join trees, and c2p_1 as the admit and launch
+netlist on the day it is drawn. Three of our cells are used: c2rn_1 as the
+stage controller, c2_1 in the join trees, and c2p_1 as the admit and launch
 gates of every stage.
 
 Design
@@ -23,22 +23,19 @@ B = 0. A stage contains:
    * - Instance
      - Cell
      - Function
-   * - request_reset
-     - and2_1
-     - request_gated, the request from the stage before AND RESET_B
-   * - ack_reset
-     - nor2b_1
-     - ack_gated, the inverse of the next stage's controller output, low
-       during reset
    * - drained
      - inv_1
      - delay_empty, the inverse of the matched delay's output delay[3]
+   * - next_invert
+     - inv_1
+     - next_empty, the inverse of the next stage's controller output
    * - admit
      - c2p_1
-     - admitted, with A = request_gated and B = delay_empty
+     - admitted, with A = the request from the stage before and
+       B = delay_empty
    * - controller
-     - c2_1
-     - done, with A = admitted and B = ack_gated
+     - c2rn_1
+     - done, with A = admitted, B = next_empty and RESET_B
    * - latch_gate
      - clkinv_2
      - GATE of the latches, which are open while done is low
@@ -74,9 +71,9 @@ The lanes share one input channel and one output channel. RIN forks to all
 four lanes, and AIN is the join of the four first-stage controller outputs
 by a tree of three c2_1. ROUT is the join of the four lanes' output requests
 by a second tree, and AOUT forks to all four last stages. DOUT is chi applied
-three times to each byte of DIN. The netlist contains 426 cells: 18 c2_1,
-24 c2p_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36 dlygate4sd3_1, and 12
-each of and2_1, nor2b_1, inv_1, clkinv_2 and buf_2.
+three times to each byte of DIN. The netlist contains 414 cells: 12 c2rn_1,
+6 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36 dlygate4sd3_1,
+24 inv_1, and 12 each of clkinv_2 and buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +100,16 @@ each of and2_1, nor2b_1, inv_1, clkinv_2 and buf_2.
 Reset
 -----
 
-Neither c2_1 nor c2p_1 has a reset, and their Verilog models start at x as
-the cells do, so the pipeline is reset through the gates in front of them.
-While RESET_B is low, request_reset holds request_gated low and ack_reset
-holds ack_gated low. Admit falls with its A input, the controller falls with
-both inputs low and launch falls with done. Every latch opens and every
-matched delay drains to 0. The join trees need no gate of their own,
-because their inputs are controller and launch outputs and fall with them.
-When RESET_B rises, every ack_gated goes high and the pipeline is empty.
-c2rn_1 will take over this job when it exists.
+Every controller is a c2rn_1, which holds done at 0 while RESET_B is low.
+Launch falls with done, and with it the request into the next stage, whose
+admit then falls with its A input. Every latch opens, every matched delay
+drains to 0 and every next_empty is high. The environment holds RIN and AOUT
+low during reset, so stage 1's admit and stage 3's next_empty follow too.
+The join trees need no reset of their own, because their inputs are
+controller and launch outputs and fall with them. When RESET_B rises, each
+controller sees A = 0 and B = 1, which holds its 0, and the pipeline is
+empty. c2_1 and c2p_1 have no reset, and every Verilog model starts at x as
+the cells do, so only this reset gives the block a known start.
 
 Flow
 ----
@@ -119,7 +117,7 @@ Flow
 ``make block`` runs ORFS on the sky130hd platform into ``build/block/``, from
 an empty folder each time, because the flow's own rules do not follow our
 GDS and LEF. It reads the LEF and GDS just built from the layout of every
-cell in INTERLOCK_CELLS (c2_1 and c2p_1) and the committed Liberty at tt
+cell in INTERLOCK_CELLS (c2_1, c2p_1 and c2rn_1) and the committed Liberty at tt
 (signoff's rebuilt check holds the committed Liberty to the one just
 characterised). ``block/config.mk`` sets:
 
@@ -179,10 +177,10 @@ test`` runs it before pytest and ``signoff run``.
   by which the data led the request into the stage, less the data path
   (latch D to Q and chi) and the latch's setup time. The request path runs
   from the controller output through the matched delay, launch B to Y,
-  the next stage's request_reset, admit A to Y and controller A to Y, and
+  the next stage's admit A to Y and controller A to Y, and
   latch_gate to the latches' GATE. For the last stage it runs from launch
   through the request join to ROUT. The data lead of the first stage is the
-  controller's own A to Y, and request_reset and admit are not credited.
+  controller's own A to Y, and admit is not credited.
 - ``block/pipeline_tb.v`` runs the routed netlist in Icarus Verilog with the
   kit's functional models and ours. It asserts RESET_B, releases it, sends 64
   tokens from a fixed-seed LFSR through a four-phase producer and consumer,
@@ -213,11 +211,11 @@ arrive in order, as in the immediate run. The PASS line carries the count
 (``PASS tokens=64 held=2``), and the runner fails a run whose line lacks it
 or gives another number.
 
-The held count follows from the controllers. A stage's done is a c2_1 of
+The held count follows from the controllers. A stage's done is a c2rn_1 of
 admitted and the inverse of the next stage's done, so the stages form a
 Muller pipeline, and a stage holds a token while its done is high.
 
-- With AOUT low, stage 3's ack_gated stays high. Stage 3 takes the first
+- With AOUT low, stage 3's next_empty stays high. Stage 3 takes the first
   token and its done stays high.
 - Stage 2 passed that token on. Its done falls once its request has
   fallen and stage 3 holds the token, and cannot rise again while done of

@@ -140,14 +140,15 @@ resolved, so the step is also at most a fifth of the ramp, and never below
 Liberty needs, on a committed case (``tests/cases/characterise/
 step_reference.txt``, written by ``make step-reference``): the whole 7 by 7
 grid of one arc of each cell (c2_1 A rise with B = 1, c2p_1 B rise with
-A = 1) at both corners, run at the reference step and at the rule's. Every
+A = 1, c2rn_1 RESET_B fall with A = 1 and B = 0) at both corners, run at the
+reference step and at the rule's. Every
 delay and slew must lie within 0.5% (or 0.2 ps) of the reference, and every
 energy and capacitance within 1%. A third run at a step too coarse (half the
 ramp, at most 30 ps plus 1.5 ns a pF) must break the bounds, and it does. The
 same file checks that no transition in the committed Liberty is faster than
 the edge that the rule assumes, so a faster cell cannot slip under it.
 
-.. list-table:: The rule against the reference step, largest difference over 196 points
+.. list-table:: The rule against the reference step, largest difference over 294 points (``make step-reference`` on the change that added c2rn_1)
    :header-rows: 1
 
    * - Figure
@@ -156,20 +157,20 @@ the edge that the rule assumes, so a faster cell cannot slip under it.
      - Too coarse a step
    * - delay
      - 0.5% or 0.2 ps
-     - 0.099%
+     - 0.137%
      - 3.2%
    * - transition
      - 0.5% or 0.2 ps
-     - 0.110%
-     - 15.5%
+     - 0.366%
+     - 20.9%
    * - energy
      - 1%
      - 0.43%
-     - 3.8%
+     - 5.2%
    * - capacitance
      - 1%
      - 0.23%
-     - 1.1%
+     - 1.8%
 
 Four times the reference step everywhere, as first tried, kept delays within
 0.22% but left transitions 1.9% off at small loads, where its ceiling was too
@@ -179,6 +180,45 @@ carried the trapezoidal rule's ringing from the last edge, multiplied by a
 window of tens of nanoseconds. The baseline is now the leakage of the state
 from its operating point (picowatts, against femtojoules of energy), and the
 load's charge is taken as far as the output has risen within the window.
+
+Minimum pulse width
+-------------------
+
+A pin with a level that forces the state, while the other inputs can set
+both states with it inactive, gets a minimum pulse width to that level.
+``interlockcells/characterise/pulse.py`` derives the pins and the start
+states from the statetable: for c2rn_1 that is RESET_B low, from the two
+stable pairs with Y = 1 whose vector holds both states (A = 1, B = 0 and
+A = 0, B = 1). c2_1 has no such pin, and A of c2p_1 forces Y low but the
+other input cannot then set both states, so it has none either.
+
+The pulse runs between the 50% crossings of straight ramps of the grid's
+slew. A pulse shorter than its ramp turns back at its middle. It loads the
+output with the grid's smallest load, which is where signoff's arcs check
+simulates it. The output is read 10 ns after the pulse, and a reset counts
+when it is nearer the forced rail. For each slew and start state a
+bisection from 0.02 ns (which must not reset) to 5 ns (which must) runs to
+a bracket ratio of 1.01. The Liberty takes 1.1 times the working end of the
+bracket, worst over the start states, as a ``min_pulse_width`` timing group
+on the pin with a ``fall_constraint`` table over the pin's slew. signoff
+passes a value that resets at 1.05 times it and does not at 0.7 times it.
+
+The bisection runs in Python and sends each trial to one ngspice process a
+cell and corner in pipe mode (``ngspice -p``), which loads the models once.
+Every trial checks that the output held its state before the pulse, that the
+measured width is within 0.1% of the request and that the output is within
+10% of a rail when it is read. A bracket whose ends do not reset and hold,
+an unparsed result, an error line, a time-out of 120 s and a missing case
+fail the run. Each trial goes to ``build/characterise/<cell>_<corner>_pulse/
+trials.txt`` and each bracket to ``build/characterise/pulse_width.txt``. The
+pulse jobs run on the same pool as the shares and go in first, because each
+is one process that cannot be split.
+
+The width grows with the output load, because Y is both the output and the
+feedback, and Liberty's pulse width has no load axis. At 155.6 fF and a
+10 ps slew c2rn_1 needs 0.594 ns at tt and 0.844 ns at ss, against 0.175 and
+0.281 ns at 0.5 fF. The Verilog model's ``$width`` takes the table at the
+specify grid point's slew (0.122 ns).
 
 Budgets
 -------
@@ -307,6 +347,14 @@ the rise delay alone.
 At 1e-16 S every leakage state of both cells read at most 0.56% lower than
 at 1e-15 S, at both corners, so the figures are the devices' and not the
 solver's.
+
+c2rn_1 came with the change that added its reset. On that change ``make
+lib`` took 2072 transient points and 384 pulse transients of the three cells
+at both corners, 126 s on 8 workers, with the longer pulse process as the
+critical path. Its delays, reset arcs and pulse widths are in the c2rn_1
+design note. Its leakage states read at most 1.08% lower at 1e-16 S than at
+1e-15 S (A = B = 1 under reset at tt, 2.73 against 2.70 pW), the only state
+of the library that moved by more than 1%.
 
 signoff's arcs check simulates the tables again at its own grid points and
 passes at both corners. In the signoff run on this Liberty every delay and

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from interlockcells.block import simulate as runner
-from interlockcells.block.simulate import (HELD, NETLIST, ROOT, SimulationError, plain_names, read_verdict,
-                                           simulate, write_sdf)
+from interlockcells.block.simulate import (CELL_MODELS, HELD, NETLIST, ROOT, SimulationError, expected_warning,
+                                           plain_names, read_verdict, simulate, write_sdf)
 
 
 def routed() -> Path:
@@ -294,6 +294,22 @@ def test_compile_warning_fails(tmp_path):
     netlist.write_text(text.replace(".data_in(DIN[8 * lane +: 8])", ".data_in(DIN[8 * lane +: 4])"))
     with pytest.raises(SimulationError, match="iverilog warned"):
         simulate(netlist, tmp_path / "work")
+
+
+@pytest.mark.parametrize("line, timed, expected", [
+    ("{kit}/sky130_fd_sc_hd.v:9: warning: Timing checks are not supported.", True, True),
+    ("{kit}/sky130_fd_sc_hd.v:9: warning: Choosing typ expression.", True, True),
+    ("{cells}/c2rn_1.v:45: warning: Timing checks are not supported.", True, True),
+    ("{cells}/c2rn_1.v:45: warning: Timing checks are not supported.", False, False),
+    ("{kit}/sky130_fd_sc_hd.v:9: warning: Timing checks are not supported.", False, False),
+    ("{cells}/c2rn_1.v:45: warning: Choosing typ expression.", True, False),
+    ("{cells}/c2rn_1.v:12: warning: Port 3 (Y) of c2rn_1 expects 1 bits, got 2.", True, False),
+    ("/tmp/netlist.v:3: warning: Timing checks are not supported.", True, False),
+])
+def test_only_skipped_timing_checks_are_expected(line, timed, expected):
+    kit = "/opt/kit/models"
+    text = line.format(kit=kit, cells=CELL_MODELS)
+    assert expected_warning(text, kit, timed) is expected
 
 
 def test_vvp_crash_fails(tmp_path, monkeypatch):

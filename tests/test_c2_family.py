@@ -9,7 +9,7 @@ from interlockcells import template
 from interlockcells.tech.layers import layer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SITES = {"c2_1": 6, "c2p_1": 5}
+SITES = {"c2_1": 6, "c2p_1": 5, "c2rn_1": 7}
 CELLS = sorted(SITES)
 
 
@@ -70,9 +70,12 @@ def test_devices_in_both_halves(layout):
 
 # PINS
 
-@pytest.mark.parametrize("pin", ["A", "B", "Y"])
+@pytest.mark.parametrize("pin", ["A", "B", "RESET_B", "Y"])
 def test_pin_is_centred_on_an_li1_track(layout, pin):
     labels = texts(layout, "li1.label")
+    if pin == "RESET_B" and layout.top_cell().name != "c2rn_1":
+        assert pin not in labels
+        return
     pins = region(layout, "li1.pin")
     shape = pins.interacting(db.Region(db.Box(labels[pin].position(), labels[pin].position()).enlarged(1, 1)))
     box = shape.bbox()

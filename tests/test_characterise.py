@@ -9,7 +9,7 @@ from interlockcells.characterise import cell, corners, deck, measure, runner
 from interlockcells.characterise.__main__ import lower_gmin
 from interlockcells.characterise.cell import Arc, CellData, InputPower, Table
 from interlockcells.characterise.deck import DeckError, EdgePoint, Point, Share
-from interlockcells.characterise.function import C2, C2P, FUNCTIONS, Function, FunctionError
+from interlockcells.characterise.function import C2, C2P, C2RN, FUNCTIONS, Function, FunctionError
 from interlockcells.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,6 +54,23 @@ def test_c2p_holds_only_at_a_high_b_low():
     assert holding == [(1, 0)]
     both = {vector for vector, state in C2P.stable_pairs() if (vector, 1 - state) in C2P.stable_pairs()}
     assert both == {(1, 0)}
+
+
+def test_reset_forces_low_from_every_state():
+    assert FUNCTIONS["c2rn_1"] is C2RN
+    for a, b, state in product((0, 1), repeat=3):
+        assert C2RN.next_state((a, b, 0), state) == 0
+        assert C2RN.next_state((a, b, 1), state) == C2.next_state((a, b), state)
+
+
+def test_reset_arcs():
+    fall = C2RN.arcs("RESET_B", False)
+    assert [(edge.vector, edge.state) for edge in fall] == [((0, 1, 1), 1), ((1, 0, 1), 1), ((1, 1, 1), 1)]
+    rise = C2RN.arcs("RESET_B", True)
+    assert [(edge.vector, edge.state) for edge in rise] == [((1, 1, 0), 0)]
+    assert all(edge.output_rising for edge in rise) and not any(edge.output_rising for edge in fall)
+    assert len(C2RN.stable_pairs()) == 10
+    assert [len(C2RN.arcs(pin, rising)) for pin in ("A", "B") for rising in (True, False)] == [1, 1, 1, 1]
 
 
 def test_c2p_statetable_rows():

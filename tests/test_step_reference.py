@@ -15,7 +15,7 @@ LIBERTY = sorted((ROOT / "lib").glob("interlockcells__*.lib"))
 
 def test_rule_stays_within_the_bounds_over_every_grid():
     rows = reference.read(reference.CASE)
-    assert len([row for row in rows if row.rule == "characterisation"]) == 4 * 49
+    assert len([row for row in rows if row.rule == "characterisation"]) == len(reference.ARCS) * 2 * 49
     assert reference.misses(rows, "characterisation") == []
 
 

@@ -1,9 +1,11 @@
 import pathlib
 import shutil
 import subprocess
+from itertools import product
 
 import pytest
 
+from interlockcells.characterise.function import C2RN
 from interlockcells.views.specify import model_text, path_delays, read_liberty
 
 ROOT = pathlib.Path(__file__).parents[1]
@@ -158,3 +160,77 @@ def test_plus_edge_sensitive_path_in_ns(cases, tmp_path):
     assert simulate(tmp_path, ["00", "01", "11"], model, 1.34, ("-gspecify",))[-1] == "1"
     assert simulate(tmp_path, ["11", "10", "00"], model, 2.32, ("-gspecify",))[-1] == "1"
     assert simulate(tmp_path, ["11", "10", "00"], model, 2.34, ("-gspecify",))[-1] == "0"
+
+
+# C2RN_1
+
+RESET_MODEL = ROOT / "cells" / "c2rn_1.v"
+
+RESET_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg A, B, RESET_B;
+    wire Y;
+    wire [1:0] tied = 2'b10;
+
+    c2rn_1 dut (.A(A), .B(B), .RESET_B(RESET_B), .Y(Y), .VPWR(tied[1]), .VGND(tied[0]), .VPB(tied[1]),
+                .VNB(tied[0]));
+
+    initial begin
+{steps}
+    end
+endmodule
+"""
+
+
+def simulate_reset(tmp_path: pathlib.Path, vectors: list[str]) -> list[str]:
+    """Y after power-up and after each vector of A, B and RESET_B, 10 ns apart."""
+    steps = ['        #10 $display("Y=%b", Y);']
+    for vector in vectors:
+        steps.append(f"        A = 1'b{vector[0]}; B = 1'b{vector[1]}; RESET_B = 1'b{vector[2]};")
+        steps.append('        #10 $display("Y=%b", Y);')
+    bench = tmp_path / "bench.v"
+    bench.write_text(RESET_BENCH.format(steps="\n".join(steps)))
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(compiled), str(bench), str(RESET_MODEL)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    return [line.removeprefix("Y=") for line in run.stdout.split() if line.startswith("Y=")]
+
+
+def test_reset_starts_at_x_and_holds_it(tmp_path):
+    assert simulate_reset(tmp_path, ["101", "011", "101"]) == ["x", "x", "x", "x"]
+
+
+def test_reset_clears_power_up_x_whatever_a_and_b(tmp_path):
+    for vector in ("000", "010", "100", "110"):
+        assert simulate_reset(tmp_path, [vector])[-1] == "0", vector
+
+
+def test_reset_model_follows_the_statetable(tmp_path):
+    # Every stable pair, reached by its own path from a forcing vector, then every vector from it
+    sequence, checks = [], []
+    for (start, state), path in sorted(C2RN.paths().items()):
+        for vector in product((0, 1), repeat=3):
+            sequence += ["".join(str(level) for level in step) for step in path + [vector]]
+            checks.append((len(sequence), str(C2RN.next_state(vector, state)), start, state, vector))
+    outputs = simulate_reset(tmp_path, sequence)
+    for index, expected, *case in checks:
+        assert outputs[index] == expected, case
+
+
+@pytest.mark.parametrize("start, vector, expected", [
+    ("001", "00x", "0"),
+    ("111", "00x", "0"),
+    ("111", "11x", "x"),
+    ("111", "10x", "x"),
+    ("001", "11z", "x"),
+    ("001", "10x", "0"),
+    ("111", "x1x", "x"),
+    ("001", "0x0", "0"),
+])
+def test_reset_unknown_input(tmp_path, start, vector, expected):
+    assert simulate_reset(tmp_path, [start, vector])[-1] == expected
+
+
+def test_reset_release_with_inputs_high_sets_y(tmp_path):
+    assert simulate_reset(tmp_path, ["110", "111", "101", "100", "101"]) == ["x", "0", "1", "1", "0", "0"]

@@ -30,8 +30,10 @@ HELD = 2
 FUNCTIONAL = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 TIMING = ("-gspecify", "-ginterconnect", "-DUNIT_DELAY=#1")
 
-# Icarus has no timing checks, so the latches' setup, hold and width limits go unchecked in a timed run.
+# Icarus has no timing checks, so the latches' setup, hold and width limits, and c2rn_1's RESET_B
+# width, go unchecked in a timed run.
 KIT_WARNING = re.compile(r"warning: (Timing checks are not supported|Choosing typ expression)")
+MODEL_WARNING = re.compile(r"warning: Timing checks are not supported")
 SDF_WARNING = re.compile(r"SDF WARNING: \S+: TIMINGCHECK not supported\.")
 
 PASS = re.compile(r"PASS tokens=(\d+)(?: held=(\d+))?")
@@ -49,6 +51,15 @@ read_spef {{{spef}}}
 read_sdc {{{sdc}}}
 write_sdf -divider . -include_typ -digits 4 {{{sdf}}}
 """
+
+
+def expected_warning(line: str, kit_folder: str, timed: bool) -> bool:
+    """A warning of a timed run about the timing checks that Icarus leaves out."""
+    if not timed:
+        return False
+    if line.startswith(kit_folder):
+        return bool(KIT_WARNING.search(line))
+    return line.startswith(str(CELL_MODELS)) and bool(MODEL_WARNING.search(line))
 
 
 class SimulationError(RuntimeError):
@@ -227,9 +238,8 @@ def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS
         raise SimulationError(f"iverilog exited with {done.returncode}: {first}; see {log}")
 
     # A width mismatch or an implicit net in a netlist is only a warning to iverilog.
-    kit_folder = str(kit[-1].parent)
     warnings = [line for line in messages if WARNING.search(line)
-                and not (sdf and line.startswith(kit_folder) and KIT_WARNING.search(line))]
+                and not expected_warning(line, str(kit[-1].parent), sdf is not None)]
     if warnings:
         raise SimulationError(f"iverilog warned {len(warnings)} times, first: {warnings[0]}; see {log}")
 

@@ -28,6 +28,8 @@ PAD_END = RULES["licon.8a"]
 DIFF_COVER = RULES["licon.5"]
 END_DIFF_COVER = rule("licon.5c")
 NPC_COVER = RULES["licon.15"]
+NPC_SPACE = RULES["npc.2"]
+NPC_TO_GATE = RULES["npc.4"]
 CONTACT_TO_NDIFF = RULES["licon.14"]
 CONTACT_TO_PDIFF = rule("licon.9 + psdm.5a")
 
@@ -166,11 +168,14 @@ def mcon(component, x, y):
 def rail_mcon(component, x, y, width):
     """Rail mcon moved to the nearest li1 track, where the kit's cells put theirs, with li1 to reach it.
 
-    Near a side edge it stays on its column: the kit's cells run li1 along the VPWR rail to their
-    edges, and a track mcon's li1 would stand closer than li.3 to a neighbour's.
+    Near a side edge of the VPWR rail it stays on its column: the kit's cells run li1 along the
+    VPWR rail to their edges, and a track mcon's li1 would stand closer than li.3 to a neighbour's.
+    On the VGND rails it always moves, because a kit cell in the next row puts an mcon on the
+    track, and the frame's full-width li1 meets the track mcon's.
     """
     track = template.li1_track(round((x - template.LI1_TRACK_OFFSET) / template.LI1_TRACK_PITCH))
-    if track - HALF_CUT < LI_SPACE or width - track - HALF_CUT < LI_SPACE:
+    outer = y in (0, template.CELL_HEIGHT)
+    if not outer and (track - HALF_CUT < LI_SPACE or width - track - HALF_CUT < LI_SPACE):
         track = x
     mcon(component, track, y)
     rect(component, "li1.drawing", min(x, track) - HALF_CUT, y - HALF_CUT, max(x, track) + HALF_CUT, y + HALF_CUT)
@@ -260,8 +265,23 @@ INVERTER_N_SUPPLY_CONTACTS = (4.70, 5.04)
 INVERTER_N_OUTPUT_CONTACTS = (4.68, 5.02)   # lower, to keep 0.17 from the outer li1
 
 
-def upper_half(component, width: float, y_gate: int) -> None:
-    inverter = Inverter(y_gate)
+@dataclass(frozen=True)
+class Upper:
+    """Where the upper half puts the inverter, the x rise and the A contact and pin.
+
+    The defaults are c2_1's: the inverter just left of the Y gate line, x on the second
+    contact column, and A on the first gate line with its contact and pin at the left edge.
+    """
+
+    inverter_gate: int | None = None   # gate line that the inverter stands left of (None: the Y line)
+    x_rise: float = X_RISE
+    a_gate: int = A_GATE
+    a_contact: tuple[float, float] = (A_CONTACT_X, A_CONTACT_Y)
+    a_pin: tuple[float, tuple[float, float]] = (A_PIN_X, A_PIN)
+
+
+def upper_half(component, width: float, y_gate: int, upper: Upper = Upper()) -> None:
+    inverter = Inverter(y_gate if upper.inverter_gate is None else upper.inverter_gate)
 
     # INVERTER DEVICES
     for low, high in (INVERTER_P, INVERTER_N):
@@ -286,9 +306,9 @@ def upper_half(component, width: float, y_gate: int) -> None:
     # X TO THE INVERTER GATE
     # The gate contact stands on the x column, at the end of a poly pad that passes under the
     # inverter's supply column, so that its li1 keeps clear of both the supply and Y.
-    gate_contact(component, inverter.gate, X_RISE, UPPER_ROW_Y)
-    li1_column(component, X_RISE, P_PAD_TOP - LI_COVER, UPPER_ROW[1])
-    label(component, "li1.label", "x", X_RISE, (template.ROW_HEIGHT + UPPER_ROW[0]) / 2)
+    gate_contact(component, inverter.gate, upper.x_rise, UPPER_ROW_Y)
+    li1_column(component, upper.x_rise, P_PAD_TOP - LI_COVER, UPPER_ROW[1])
+    label(component, "li1.label", "x", upper.x_rise, (template.ROW_HEIGHT + UPPER_ROW[0]) / 2)
 
     # Y
     y_line = gate(y_gate)
@@ -302,17 +322,24 @@ def upper_half(component, width: float, y_gate: int) -> None:
     li1_column(component, y_pin_x, *y_pin)
 
     # A
-    # The npc around the A contact runs to the cell edge, so that it merges with a mirrored
-    # neighbour's instead of facing it.
-    a_gate = gate(A_GATE)
-    gate_line(component, a_gate, GATE_TOP, A_CONTACT_Y)
-    gate_contact(component, a_gate, A_CONTACT_X, A_CONTACT_Y)
-    li1_column(component, A_PIN_X, *A_PIN)
-    rect(component, "npc.drawing", 0, A_CONTACT_Y - HALF_CUT - NPC_COVER,
-         A_CONTACT_X + HALF_CUT + NPC_COVER, A_CONTACT_Y + HALF_CUT + NPC_COVER)
+    # Near the cell edge the npc around the A contact runs to the edge, so that it merges with
+    # a mirrored neighbour's instead of facing it.
+    a_gate = gate(upper.a_gate)
+    a_x, a_y = upper.a_contact
+    a_pin_x, a_pin = upper.a_pin
+    gate_line(component, a_gate, GATE_TOP, a_y)
+    gate_contact(component, a_gate, a_x, a_y)
+    li1_column(component, a_pin_x, *a_pin)
+    if abs(a_pin_x - a_x) > 2 * HALF_CUT:     # the pad does not reach the pin
+        li1_row(component, min(a_x, a_pin_x), max(a_x, a_pin_x), (a_y - HALF_CUT, a_y + HALF_CUT))
+    npc_left = snap(a_x - HALF_CUT - NPC_COVER)
+    if npc_left < NPC_SPACE / 2:
+        npc_left = 0
+    rect(component, "npc.drawing", npc_left, a_y - HALF_CUT - NPC_COVER,
+         a_x + HALF_CUT + NPC_COVER, a_y + HALF_CUT + NPC_COVER)
 
     # PINS
-    pins = {"A": (A_PIN_X, A_PIN), "B": (li1_track(2), B_PIN), "Y": (y_pin_x, y_pin)}
+    pins = {"A": (a_pin_x, a_pin), "B": (li1_track(2), B_PIN), "Y": (y_pin_x, y_pin)}
     for name, (x, (bottom, top)) in pins.items():
         rect(component, "li1.pin", x - HALF_CUT, bottom, x + HALF_CUT, top)
         label(component, "li1.label", name, x, (bottom + top) / 2)
@@ -437,4 +464,94 @@ def c2p_1() -> gf.Component:
 
     lower_common(component, [1], width, C2P_Y_GATE)
     upper_half(component, width, C2P_Y_GATE)
+    return component
+
+
+# C2RN_1
+# The symmetric static C-element (A and B in series, or Y in series with A or B), with a
+# reset nfet in series under the whole pull-down and a reset pfet across the pull-up. Its nfet
+# graph has two nodes of odd degree, so each network is one strip of six gates (RESET_B, B, A,
+# B, A, Y): one column more than c2_1. The Van Berkel bridge with one reset nfet has four odd
+# nodes and needs a second strip (see the c2rn_1 design note). RESET_B is contacted in the lower
+# gap at the left edge; the inverter stands left of the second A line, x rises on the first
+# contact column, and the A contact and pin stand right of the A line.
+
+C2RN_SITES = 7
+C2RN_Y_GATE = 5
+C2RN_N = Strip(N_STRIP, 0, ("VGND", "nr", "n2", "nr", None, "x", "n2"), (N_CONTACT_Y,))
+C2RN_P = Strip(P_STRIP, 0, ("x", "VPWR", "p2", "VPWR", None, "x", "p2"), (P_CONTACT_Y,))
+C2RN_UPPER = Upper(
+    inverter_gate=2,
+    x_rise=contact(0),
+    a_gate=2,
+    a_contact=(li1_track(3), met1_track(10)),
+    a_pin=(li1_track(3), (snap(met1_track(9) - HALF_CUT), snap(met1_track(10) + HALF_CUT))),
+)
+
+# RESET_B contact: above the B contacts by poly.2 across the corner of the neighbouring B pad,
+# and below the pfet strip by the poly contact's spacing to p-diffusion.
+B_PAD_TOP = snap(B_ROW_Y + HALF_CUT + PAD_END)
+R_PAD_RISE = snap_up(math.sqrt(POLY_SPACE ** 2 - (PITCH - 2 * (HALF_CUT + PAD_SIDE)) ** 2))
+R_ROW_Y = snap(B_PAD_TOP + R_PAD_RISE + PAD_END + HALF_CUT)
+R_PIN = (snap(met1_track(3) - HALF_CUT), snap(met1_track(5) + HALF_CUT))
+
+
+def check_reset_rows() -> None:
+    assert P_STRIP[0] - (R_ROW_Y + HALF_CUT) >= CONTACT_TO_PDIFF, "RESET_B contact too near the pfet strip"
+    assert P_PAD_BOTTOM - R_PIN[1] >= LI_SPACE, "RESET_B pin too near the x pad"
+    assert R_ROW_Y + HALF_CUT + LI_COVER <= R_PIN[1]
+
+
+check_reset_rows()
+
+
+def c2rn_1() -> gf.Component:
+    component = gf.Component("c2rn_1")
+    component.add_ref(template.frame(C2RN_SITES, "c2rn_1_frame"))
+    width = snap(C2RN_SITES * template.SITE_WIDTH)
+
+    # STRIPS AND GATES
+    C2RN_N.draw(component)
+    C2RN_P.draw(component)
+    bottom = N_STRIP[0] - ENDCAP
+    for k in (0, 1, 3):
+        gate_line(component, gate(k), bottom, GATE_TOP)
+    for k in (2, 4):
+        gate_line(component, gate(k), bottom, A_BAR[1])
+    rect(component, "poly.drawing", gate(2) - HALF_GATE, A_BAR[0], gate(4) + HALF_GATE, A_BAR[1])
+
+    # CONTACT PADS
+    contact_pads(component, C2RN_N, {"VGND": -HALF_CUT}, {"n2": N1_ROW[1]}, (N_PAD_BOTTOM, N_PAD_TOP))
+    contact_pads(component, C2RN_P, {"p2": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
+                 {"VPWR": template.ROW_HEIGHT}, (P_PAD_BOTTOM, P_PAD_TOP))
+    rails(component, C2RN_N.columns("VGND"), C2RN_P.columns("VPWR"), width)
+
+    # LINKS
+    li1_row(component, contact(2), contact(6), N1_ROW)
+    li1_row(component, contact(2), contact(6), P_ROW)
+    met1_strap(component, [contact(k) for k in C2RN_N.columns("nr")], N_STRAP_Y)
+    met1_strap(component, [contact(k) for k in C2RN_P.columns("x")], P_STRAP_Y)
+
+    # X ACROSS THE GAP
+    x_column = contact(5)
+    mcon(component, x_column, N_STRAP_Y)
+    rect(component, "met1.drawing", x_column - HALF_CUT - M1_END, N_STRAP_Y - HALF_CUT - M1_SIDE,
+         x_column + HALF_CUT + M1_END, P_STRAP_Y + HALF_CUT + M1_SIDE)
+
+    # RESET_B
+    # The npc around its contact reaches down to the kit's band and across to the B contacts'
+    # npc, so that the three merge.
+    r_line = gate(0)
+    r_pin_x = li1_track(0)
+    gate_contact(component, r_line, r_line, R_ROW_Y)
+    rect(component, "li1.drawing", r_pin_x - HALF_CUT, R_ROW_Y - HALF_CUT - LI_COVER, r_line + HALF_CUT,
+         R_ROW_Y + HALF_CUT + LI_COVER)     # as tall as the pad, which leaves no notch
+    li1_column(component, r_pin_x, *R_PIN)
+    rect(component, "npc.drawing", 0, NPC_BANDS[0][0], gate(1) - HALF_CUT - NPC_COVER,
+         R_ROW_Y + HALF_CUT + NPC_COVER)
+    rect(component, "li1.pin", r_pin_x - HALF_CUT, R_PIN[0], r_pin_x + HALF_CUT, R_PIN[1])
+    label(component, "li1.label", "RESET_B", r_pin_x, (R_PIN[0] + R_PIN[1]) / 2)
+
+    lower_common(component, [1, 3], width, C2RN_Y_GATE)
+    upper_half(component, width, C2RN_Y_GATE, C2RN_UPPER)
     return component

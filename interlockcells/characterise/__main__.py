@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from interlockcells.characterise import cell, corners, runner
+from interlockcells.characterise import cell, corners, pulse, runner
 from interlockcells.characterise.function import FUNCTIONS
 from interlockcells.views import liberty
 from interlockcells.views.lef import lef_size
@@ -36,17 +36,22 @@ def main() -> int:
     runs = Path(arguments.runs)
     count = arguments.workers or runner.workers()
     groups = []
+    pulse_jobs = []
     for name in arguments.cells:
         if name not in FUNCTIONS:
             raise SystemExit(f"characterise: no function for cell {name}")
         netlist = Path(arguments.netlists) / f"{name}.spice"
         for corner in chosen:
             groups.append(cell.group(FUNCTIONS[name], corner, netlist, options, lower_gmin(options)))
+            if pulse.pulse_pins(FUNCTIONS[name]):
+                pulse_jobs.append(pulse.job(FUNCTIONS[name], corner, netlist, options))
     shares = runner.plan(groups, count)
 
     # SIMULATION
     started = time.monotonic()
-    results = runner.run_all([(share, runs / share.name) for share in shares], count)
+    results, pulse_results = runner.run_pool(
+        [(share, runs / share.name) for share in shares], [(job, runs / job.name) for job in pulse_jobs], count
+    )
     elapsed = time.monotonic() - started
 
     # LIBERTY
@@ -60,8 +65,10 @@ def main() -> int:
                     if share.function is function and share.corner == corner]
             merged = cell.merge(function, corner, mine)
             cpu, points = cpu + merged.cpu, points + merged.points
+            pulses = next((result for job, result in zip(pulse_jobs, pulse_results)
+                           if job.function is function and job.corner == corner), None)
             width, height = lef_size((Path(arguments.lef) / f"{name}.lef").read_text(), name)
-            cells.append(cell.assemble(function, corner, round(width * height, 6), merged))
+            cells.append(cell.assemble(function, corner, round(width * height, 6), merged, pulses))
             for pair, power in sorted(merged.leakage.items()):
                 lower = merged.lower_gmin[pair]
                 report.append(f"{name} {corner.label} {function.when(*pair)} {power:.5g} {lower:.5g} {lower / power:.4f}")
@@ -77,6 +84,21 @@ def main() -> int:
         f" on {count} workers, {points} transient points, {cpu:.0f} s of ngspice CPU"
         f" ({cpu / points:.3f} s a point, model loading included), {elapsed:.0f} s wall"
     )
+
+    # PULSE WIDTH REPORT
+    if pulse_jobs:
+        lines = [pulse.REPORT_HEADER]
+        for job, result in zip(pulse_jobs, pulse_results):
+            lines += pulse.report(job, result)
+        (runs / "pulse_width.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        pulse_cpu = sum(result.cpu for result in pulse_results)
+        trials = sum(result.trials for result in pulse_results)
+        print(
+            f"pulse widths: {len(pulse_jobs)} ngspice processes, {trials} transients, {pulse_cpu:.0f} s of ngspice CPU"
+            f" ({pulse_cpu / trials:.3f} s a transient, model loading included),"
+            f" {max(result.wall for result in pulse_results):.0f} s wall for the longest"
+        )
     return 0
 
 

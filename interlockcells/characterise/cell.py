@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from interlockcells.characterise import deck, measure
+from interlockcells.characterise import deck, measure, pulse
 from interlockcells.characterise.corners import Corner
 from interlockcells.characterise.deck import EdgePoint, Point, Share
 from interlockcells.characterise.function import Edge, Function
@@ -46,6 +46,7 @@ class CellData:
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pF, rise and fall
     input_power: list[InputPower] = field(default_factory=list)
     leakage: dict[tuple[tuple[int, ...], int], float] = field(default_factory=dict)  # nW
+    pulse_widths: list[pulse.PulseWidth] = field(default_factory=list)
 
 
 # JOBS
@@ -98,7 +99,8 @@ def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], attribut
     return rows
 
 
-def assemble(function: Function, corner: Corner, area: float, result: ShareResult) -> CellData:
+def assemble(function: Function, corner: Corner, area: float, result: ShareResult,
+             pulses: pulse.PulseResult | None = None) -> CellData:
     data = CellData(function, corner, area)
     edges = function.edges()
 
@@ -158,4 +160,10 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
     if missing:
         raise measure.MeasureError(f"{function.cell} {corner.label}: no leakage for {len(missing)} states")
     data.leakage = dict(result.leakage)
+
+    # MINIMUM PULSE WIDTH
+    if pulse.pulse_pins(function):
+        if pulses is None:
+            raise measure.MeasureError(f"{function.cell} {corner.label}: no pulse width run")
+        data.pulse_widths = pulse.liberty_widths(function, pulses)
     return data

@@ -148,4 +148,12 @@ C2P = Function(
     storage=(("x", True),),
 )
 
-FUNCTIONS = {function.cell: function for function in (C2, C2P)}
+C2RN = Function(
+    cell="c2rn_1",
+    inputs=("A", "B", "RESET_B"),
+    output="Y",
+    rows=(("--L", "L"), ("LLH", "L"), ("HHH", "H"), ("LHH", "N"), ("HLH", "N")),
+    storage=(("x", True),),
+)
+
+FUNCTIONS = {function.cell: function for function in (C2, C2P, C2RN)}

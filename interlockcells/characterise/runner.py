@@ -7,7 +7,7 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from interlockcells.characterise import deck, measure, ngspice
+from interlockcells.characterise import deck, measure, ngspice, pulse
 from interlockcells.characterise.corners import Corner
 from interlockcells.characterise.deck import EdgePoint, Point, Share
 from interlockcells.characterise.function import Function
@@ -182,14 +182,28 @@ def run_share(share: Share, folder: Path) -> ShareResult:
 
 def run_all(shares: list[tuple[Share, Path]], count: int | None = None) -> list[ShareResult]:
     """Run every (share, folder) on a pool of workers; raises on the first failure."""
+    return run_pool(shares, [], count)[0]
+
+
+def run_pool(shares: list[tuple[Share, Path]], pulses: list[tuple[pulse.PulseJob, Path]],
+             count: int | None = None) -> tuple[list[ShareResult], list[pulse.PulseResult]]:
+    """Run shares and pulse width jobs on one pool of workers; raises on the first failure.
+
+    Pulse width jobs go in first, because each is one long process that cannot be split.
+    """
     count = count or workers()
     try:
         with ProcessPoolExecutor(max_workers=count) as pool:
+            pulse_futures = [pool.submit(pulse.run, job, folder) for job, folder in pulses]
             futures = [pool.submit(run_share, share, folder) for share, folder in shares]
             results = [future.result() for future in futures]
+            pulse_results = [future.result() for future in pulse_futures]
     except BrokenProcessPool as error:
         raise RunError(f"a worker died: {error}") from None
     for (share, _), result in zip(shares, results):
         if result.points != len(share.points) or len(result.figures) != len(share.points):
             raise RunError(f"{share.name}: {len(result.figures)} of {len(share.points)} points came back")
-    return results
+    for (job, _), result in zip(pulses, pulse_results):
+        if set(result.brackets) != set(job.cases()):
+            raise RunError(f"{job.name}: {len(result.brackets)} of {len(job.cases())} pulse cases came back")
+    return results, pulse_results

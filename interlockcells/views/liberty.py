@@ -9,6 +9,7 @@ TEMPLATES = (
     ("lu_table_template", "del_1_7_7", ("input_net_transition", "total_output_net_capacitance")),
     ("power_lut_template", "power_outputs_1", ("input_transition_time", "total_output_net_capacitance")),
     ("power_lut_template", "power_inputs_1", ("input_transition_time",)),
+    ("lu_table_template", "pulse_1_7", ("related_pin_transition",)),
 )
 
 
@@ -172,6 +173,12 @@ def cell(writer: Writer, data: CellData) -> None:
     writer.close()
 
     # INPUTS
+    strays = {width.pin for width in data.pulse_widths} - set(function.inputs)
+    if strays:
+        raise LibertyError(f"{function.cell}: pulse width of {' '.join(sorted(strays))}, which is no input")
+    for width in data.pulse_widths:
+        if len(width.values) != len(deck.SLEWS) or min(width.values) <= 0:
+            raise LibertyError(f"{function.cell}: pulse width of {width.pin} is not {len(deck.SLEWS)} positive values")
     for pin in function.inputs:
         if pin not in data.capacitance:
             raise LibertyError(f"{function.cell}: no capacitance for {pin}")
@@ -193,6 +200,14 @@ def cell(writer: Writer, data: CellData) -> None:
                 writer.table("rise_power", "power_inputs_1", [power.rise], loads=False)
             if power.fall is not None:
                 writer.table("fall_power", "power_inputs_1", [power.fall], loads=False)
+            writer.close()
+        for width in data.pulse_widths:
+            if width.pin != pin:
+                continue
+            writer.open("timing")
+            writer.attribute("related_pin", pin)
+            writer.attribute("timing_type", "min_pulse_width")
+            writer.table("fall_constraint" if width.low else "rise_constraint", "pulse_1_7", [width.values], loads=False)
             writer.close()
         writer.close()
 

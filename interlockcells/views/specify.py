@@ -10,6 +10,7 @@ GENERATOR = "interlockcells.views.specify"
 GRID = 7
 POINT = (3, 3)  # index_1 (input slew) and index_2 (load) positions, from 0
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+PULSES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}  # a high pulse opens on posedge
 OUTPUTS = ("output", "inout")
 SENSES = {"positive_unate": "+", "negative_unate": "-", "non_unate": None}
 
@@ -33,6 +34,15 @@ class ModulePath:
 
     def edges(self) -> list[str]:
         return [edge for edge in EDGES if getattr(self, edge) is not None]
+
+
+@dataclass
+class Width:
+    """Minimum pulse width at the grid slew, with the range of its table, in ns."""
+
+    value: float
+    low: float
+    high: float
 
 
 @dataclass
@@ -179,7 +189,23 @@ def table_point(table: Group, where: str) -> float:
     return value
 
 
-def path_delays(library: Group, cell: str) -> dict[tuple[str, str], ModulePath]:
+def table_entry(table: Group, where: str) -> Width:
+    """Entry of a one-row table at the grid slew."""
+    given = table.attribute("index_1")
+    if given is not None and len(_numbers(",".join(given), f"{where} index_1")) != GRID:
+        raise SpecifyError(f"{where}: index_1 does not have {GRID} entries")
+    rows = table.attribute("values")
+    if not rows or len(rows) != 1:
+        raise SpecifyError(f"{where}: values are not one row")
+    values = _numbers(rows[0], f"{where} values")
+    if len(values) != GRID:
+        raise SpecifyError(f"{where}: values are not {GRID} entries")
+    if min(values) <= 0:
+        raise SpecifyError(f"{where}: a width is not positive")
+    return Width(values[POINT[0]], min(values), max(values))
+
+
+def find_cell(library: Group, cell: str) -> Group:
     unit = library.attribute("time_unit")
     if unit is not None and unit.replace(" ", "") != "1ns":
         raise SpecifyError(f"library time_unit is {unit}, not 1ns")
@@ -188,10 +214,34 @@ def path_delays(library: Group, cell: str) -> dict[tuple[str, str], ModulePath]:
         raise SpecifyError(f"no cell {cell} in the Liberty")
     if len(found) > 1:
         raise SpecifyError(f"cell {cell} appears {len(found)} times in the Liberty")
+    return found[0]
 
+
+def pulse_widths(library: Group, cell: str) -> dict[tuple[str, str], Width]:
+    """Minimum pulse width by (pin, opening edge) from the min_pulse_width groups of input pins."""
+    widths = {}
+    for pin in find_cell(library, cell).children("pin"):
+        if pin.attribute("direction") in OUTPUTS:
+            continue
+        name = pin.args[0]
+        for timing in pin.children("timing"):
+            if timing.attribute("timing_type") != "min_pulse_width":
+                continue
+            related = timing.attribute("related_pin")
+            if related not in (None, name):
+                raise SpecifyError(f"{cell}: the pulse width of {name} is related to {related}")
+            for kind, edge in PULSES.items():
+                for table in timing.children(kind):
+                    if (name, edge) in widths:
+                        raise SpecifyError(f"{cell}: {name} has two {kind} tables")
+                    widths[(name, edge)] = table_entry(table, f"{cell} {name} {kind}")
+    return widths
+
+
+def path_delays(library: Group, cell: str) -> dict[tuple[str, str], ModulePath]:
     # Slowest value at the grid point over every timing group of a path
     delays: dict[tuple[str, str], ModulePath] = {}
-    for pin in found[0].children("pin"):
+    for pin in find_cell(library, cell).children("pin"):
         if pin.attribute("direction") not in OUTPUTS:
             continue
         output = pin.args[0]
@@ -244,15 +294,27 @@ def path_line(source: str, output: str, path: ModulePath) -> str:
     return f"({edge} {source} => ({output} {polarity}: {source})) = {getattr(path, edges[0]):.3f};"
 
 
-def specify_block(delays: dict[tuple[str, str], ModulePath]) -> str:
+def width_line(pin: str, edge: str, width: Width) -> str:
+    """$width check, rounded no further than its table's range allows."""
+    for digits in (3, 6):
+        text = f"{width.value:.{digits}f}"
+        if width.low <= float(text) <= width.high:
+            return f"$width({edge} {pin}, {text});"
+    raise SpecifyError(f"{pin}: pulse width {width.value} cannot be written inside its table's range")
+
+
+def specify_block(delays: dict[tuple[str, str], ModulePath], widths: dict[tuple[str, str], Width] | None = None) -> str:
     lines = ["    specify"]
     for source, output in sorted(delays, key=lambda path: (path[1], path[0])):
         lines.append("        " + path_line(source, output, delays[(source, output)]))
+    for pin, edge in sorted(widths or {}):
+        lines.append("        " + width_line(pin, edge, widths[(pin, edge)]))
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 
 
-def model_text(model: str, cell: str, delays: dict[tuple[str, str], ModulePath], source: str = "model") -> str:
+def model_text(model: str, cell: str, delays: dict[tuple[str, str], ModulePath], source: str = "model",
+               widths: dict[tuple[str, str], Width] | None = None) -> str:
     first = model.split("\n", 1)[0]
     if not first.startswith("//") or GENERATOR not in first:
         raise SpecifyError(f"{source}: the first line must name {GENERATOR}")
@@ -261,7 +323,7 @@ def model_text(model: str, cell: str, delays: dict[tuple[str, str], ModulePath],
     modules = re.findall(r"^\s*module\s+(\w+)", model, re.M)
     if modules != [cell]:
         raise SpecifyError(f"{source}: expected the single module {cell}, found {modules or 'none'}")
-    block = specify_block(delays)
+    block = specify_block(delays, widths)
 
     # Replace an existing block, else place one before endmodule
     blocks = SPECIFY.findall(model)
@@ -282,8 +344,9 @@ def write_model(liberty: pathlib.Path, model: pathlib.Path, out: pathlib.Path, c
     cell = cell or model.stem
     if not model.is_file():
         raise SpecifyError(f"{model}: no such model")
-    delays = path_delays(read_liberty(liberty), cell)
-    text = model_text(model.read_text(), cell, delays, str(model))
+    library = read_liberty(liberty)
+    delays = path_delays(library, cell)
+    text = model_text(model.read_text(), cell, delays, str(model), pulse_widths(library, cell))
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -6,7 +6,7 @@ interlockcells is a library of asynchronous handshake cells for SkyWater 130 nm.
 |---|---|
 | c2_1, c2_2 | Van Berkel two-input C-element, at single and double output strength |
 | c2wk_1 | static C-element held by a weak feedback inverter |
-| c2rn_1 | C-element with an active-low reset to Y = 0 |
+| c2rn_1 | symmetric static C-element with an active-low reset to Y = 0 |
 | c2p_1 | asymmetric C-element, B takes part only in the rise of Y |
 | mutex2_1 | two-way mutual exclusion element with a metastability filter |
 | lctl_1 | four-phase latch controller after Furber and Day |
@@ -64,6 +64,6 @@ The tools must be on PATH.
 
 Characterisation runs one ngspice process for each cell and corner, which loads the models once and sets each of its points by `alter`. On 2 CPUs it takes 0.18 s of ngspice CPU a transient point, model loading included, against 1.07 s for the earlier sweep of one process an edge (both measured one after the other on the same machine; see Budgets in the characterisation note). Its max step follows the library's fastest output edge and is held to the reference step by a test on a committed run.
 
-c2_1 and c2p_1 are drawn by one c2 family generator (`interlockcells/cells/c2.py`), 6 sites (15.01 um2) and 5 sites (12.51 um2) wide, and pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst`, `doc/c2p_1.rst` and `doc/characterisation.rst`. Their Liberty is a statetable model characterised on the extracted netlist, and `cells/*.v` take their `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.50 times larger. Two planted faults swap c2p_1's inputs, in the layout's labels (caught by lvs) and in the generator and schematic together (caught by logic).
+c2_1, c2p_1 and c2rn_1 are drawn by one c2 family generator (`interlockcells/cells/c2.py`), 6 sites (15.01 um2), 5 sites (12.51 um2) and 7 sites (17.52 um2) wide, and pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst`, `doc/c2p_1.rst`, `doc/c2rn_1.rst` and `doc/characterisation.rst`. c2rn_1's RESET_B has its delay arcs and a minimum pulse width in the Liberty. Their Liberty is a statetable model characterised on the extracted netlist, and `cells/*.v` take their `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.50 times larger. Two planted faults swap c2p_1's inputs, in the layout's labels (caught by lvs) and in the generator and schematic together (caught by logic).
 
-The test pipeline (`block/`, `doc/block.rst`) places and routes 18 c2_1 and 24 c2p_1 among the kit's cells through ORFS, with 0 route violations, at least 3 access points on every pin of our cells and a clean routed check in signoff. c2p_1 admits each stage's request only once its matched delay has drained and launches the request to the next stage, which then returns to zero as soon as the controller does. The token testbench also runs with a consumer that stalls and then answers after random waits, and the block must hold exactly 2 tokens while it stalls.
+The test pipeline (`block/`, `doc/block.rst`) places and routes 12 c2rn_1, 6 c2_1 and 24 c2p_1 among the kit's cells through ORFS, with 0 route violations, at least 3 access points on every pin of our cells and a clean routed check in signoff. Each stage's controller is a c2rn_1, which is also the block's only reset. c2p_1 admits each stage's request only once its matched delay has drained and launches the request to the next stage, which then returns to zero as soon as the controller does. The token testbench also runs with a consumer that stalls and then answers after random waits, and the block must hold exactly 2 tokens while it stalls.
