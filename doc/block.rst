@@ -297,7 +297,7 @@ Results
 -------
 
 Figures from ``make block-check`` and ``signoff run`` on the change that
-added admit and launch, with c2p_1 at 5 sites (ORFS on 6 cores).
+made c2rn_1 the controller of every stage (ORFS on 6 cores).
 
 .. list-table::
    :header-rows: 1
@@ -305,19 +305,18 @@ added admit and launch, with c2p_1 at 5 sites (ORFS on 6 cores).
    * - Figure
      - Value
    * - cells in the netlist
-     - 426: 18 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36
-       dlygate4sd3_1, and 12 each of and2_1, nor2b_1, inv_1, clkinv_2 and
-       buf_2
+     - 414: 12 c2rn_1, 6 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and
+       xor2_1, 36 dlygate4sd3_1, 24 inv_1, and 12 each of clkinv_2 and buf_2
    * - instances after routing
-     - 944 (with 75 taps and 443 fill cells)
+     - 956 (with 75 taps and 467 fill cells)
    * - core area
-     - 5885.6 um2 (77.28 by 76.16 um), 74% used
+     - 5850.6 um2, 73% used
    * - ORFS wall time
-     - 104 s on 6 cores
+     - 80 s on 6 cores
    * - detailed route
      - 0 violations
    * - signoff routed check
-     - Magic and KLayout DRC clean, LVS 4452 devices match
+     - Magic and KLayout DRC clean, LVS 4356 devices match
    * - Icarus token runs
      - 64 tokens pass, functional and with the SDF at tt; with RESET_B held
        high the run fails with an x on AIN and ROUT, as it must
@@ -332,19 +331,28 @@ instance of a cell:
      - Instances
      - A
      - B
+     - RESET_B
      - Y
    * - c2_1
-     - 18
+     - 6
      - 5
      - 3
+     -
      - 6
    * - c2p_1
      - 24
      - 5
      - 3
+     -
      - 6
+   * - c2rn_1
+     - 12
+     - 3
+     - 3
+     - 3
+     - 9
 
-The least bundled-data margin is 1.66 ns at tt and 2.93 ns at ss, both on
+The least bundled-data margin is 1.74 ns at tt and 3.09 ns at ss, both on
 lane 3's last link to the output. The request path of an inner link is
 about 2.5 ns at tt, against a data path of about 0.7 ns.
 
@@ -387,8 +395,10 @@ Limits of these checks
 
 - The functional token run has zero kit delays, so it checks logic and
   handshake order only. In the back-annotated run Icarus does not run the
-  kit's timing checks (``$setuphold`` and ``$width``), so latch setup is
-  covered by the STA margin and not by simulation.
+  kit's timing checks (``$setuphold`` and ``$width``) or c2rn_1's RESET_B
+  ``$width``, so latch setup is covered by the STA margin and not by
+  simulation. The runner accepts Icarus's warning about those checks from
+  the kit's models and ours, and fails on any other warning.
 - The SDF that OpenROAD writes gives zero delay to the arcs at which STA
   breaks loops (controller B to Y and admit B to Y in the routed run of this
   change), so the back-annotated run switches those arcs in zero time.
