@@ -304,7 +304,7 @@ def test_compile_warning_fails(tmp_path):
     ("{kit}/sky130_fd_sc_hd.v:9: warning: Timing checks are not supported.", False, False),
     ("{cells}/c2rn_1.v:45: warning: Choosing typ expression.", True, False),
     ("{cells}/c2rn_1.v:12: warning: Port 3 (Y) of c2rn_1 expects 1 bits, got 2.", True, False),
-    ("/tmp/netlist.v:3: warning: Timing checks are not supported.", True, False),
+    ("build/block/netlist.v:3: warning: Timing checks are not supported.", True, False),
 ])
 def test_only_skipped_timing_checks_are_expected(line, timed, expected):
     kit = "/opt/kit/models"

@@ -436,12 +436,8 @@ def test_worker_that_stops_short_fails_the_run(monkeypatch, tmp_path):
     ("kill -9 $$", "ngspice exited with -9"),
     ("echo 'share done'; exit 0", "leakage_00.txt: not written"),
 ])
-def test_ngspice_that_stops_short_fails(monkeypatch, tmp_path, script, message):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{script}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+def test_ngspice_that_stops_short_fails(fake_ngspice, tmp_path, script, message):
+    fake_ngspice(f"#!/bin/sh\n{script}\n")
     with pytest.raises(runner.RunError, match=message):
         runner.run_share(share(C2, NETLIST, SWEEP), tmp_path / "run")
 

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -111,12 +110,8 @@ done
     ('"tran "*) echo "tran simulation interrupted";;', "tran simulation interrupted"),
     ('"echo pulse_done 2") exec sleep 30;;', "no answer from ngspice within 1 s"),
 ])
-def test_session_that_fails_stops_the_run(monkeypatch, tmp_path, special, message):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(FAKE.format(special=special))
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+def test_session_that_fails_stops_the_run(fake_ngspice, monkeypatch, tmp_path, special, message):
+    fake_ngspice(FAKE.format(special=special))
     monkeypatch.setattr(pulse, "TIMEOUT", 1.0)
     job = pulse.job(C2RN, TT, NETLIST, "gmin=1e-15", [Point(0.01, deck.LOADS[0])])
     with pytest.raises(PulseError, match=message):
