@@ -212,7 +212,12 @@ an unparsed result, an error line, a time-out of 120 s and a missing case
 fail the run. Each trial goes to ``build/characterise/<cell>_<corner>_pulse/
 trials.txt`` and each bracket to ``build/characterise/pulse_width.txt``. The
 pulse jobs run on the same pool as the shares and go in first, because each
-is one process that cannot be split.
+is one process that cannot be split. On the change that added c2rn_1 the two
+pulse processes ran 384 trials in 249 s of ngspice CPU, 0.65 s a trial with
+model loading, against 0.21 s a grid point, because every trial watches
+10 ns past its pulse at the step of the smallest load. Over all transients
+of that ``make lib`` the cost was 0.28 s of ngspice CPU each, within the
+plan's 0.3 s.
 
 The width grows with the output load, because Y is both the output and the
 feedback, and Liberty's pulse width has no load axis. At 155.6 fF and a
