@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-KIT_NETLISTS := build/extracted/sky130_fd_sc_hd__maj3_1.spice
+KIT_NETLISTS := build/extracted/sky130_fd_sc_hd__maj3_1.spice build/extracted/sky130_fd_sc_hd__o21a_1.spice
 LIBS := build/lib/tt/interlockcells__tt_025C_1v80.lib build/lib/ss/interlockcells__ss_100C_1v60.lib
 LIB_TT := lib/interlockcells__tt_025C_1v80.lib
 
@@ -23,7 +23,7 @@ STAGE_TIMES := build/stage_times.txt
 # Runs a stage and adds its wall time to STAGE_TIMES; the status is the stage's.
 timed = start=$$(date +%s); $(2); status=$$?; echo "$(1) $$(( $$(date +%s) - start ))" >> $(STAGE_TIMES); [ $$status -eq 0 ]
 
-.PHONY: all venv cells lef-commit extract lib lib-commit step-reference verilog verilog-commit bench block block-check pending test signoff clean
+.PHONY: all venv cells lef-commit extract lib lib-commit step-reference verilog verilog-commit bench widths block block-check pending test signoff clean
 
 all: cells bench block-check
 	@$(PYTHON) -m interlockcells.summary $(CELLS) --versus
@@ -80,6 +80,12 @@ verilog-commit: $(VERILOG)
 bench: extract | venv
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
+	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt
+	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt --vdd 0.4
+
+# Core width study of the c2 family, on width variants of the extracted netlists
+widths: $(NETLISTS) | venv
+	$(PYTHON) -m interlockcells.characterise.widths
 
 # ROUTED BLOCK
 # The flow starts from an empty folder, because its own rules do not follow our GDS and LEF.

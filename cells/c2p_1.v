@@ -28,8 +28,8 @@ module c2p_1 (
     assign Y = state;
 
     specify
-        (A => Y) = (0.212, 0.212);
-        (posedge B => (Y +: B)) = 0.216;
+        (A => Y) = (0.210, 0.171);
+        (posedge B => (Y +: B)) = 0.215;
     endspecify
 endmodule
 `endcelldefine

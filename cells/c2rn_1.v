@@ -39,10 +39,10 @@ module c2rn_1 (
     assign Y = state;
 
     specify
-        (A => Y) = (0.283, 0.421);
-        (B => Y) = (0.283, 0.424);
-        (RESET_B => Y) = (0.306, 0.317);
-        $width(negedge RESET_B, 0.297);
+        (A => Y) = (0.276, 0.370);
+        (B => Y) = (0.276, 0.374);
+        (RESET_B => Y) = (0.299, 0.288);
+        $width(negedge RESET_B, 0.273);
     endspecify
 endmodule
 `endcelldefine

@@ -297,7 +297,8 @@ Results
 -------
 
 Figures from ``make block-check`` and ``signoff run`` on the change that
-made c2rn_1 the controller of every stage (ORFS on 6 cores).
+sized the c2 family, with c2rn_1 the controller of every stage (ORFS on 6
+cores).
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +309,7 @@ made c2rn_1 the controller of every stage (ORFS on 6 cores).
      - 414: 12 c2rn_1, 6 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and
        xor2_1, 36 dlygate4sd3_1, 24 inv_1, and 12 each of clkinv_2 and buf_2
    * - instances after routing
-     - 956 (with 75 taps and 467 fill cells)
+     - 953 (with 75 taps and 464 fill cells)
    * - core area
      - 5850.6 um2, 73% used
    * - ORFS wall time
@@ -349,11 +350,11 @@ instance of a cell:
      - 12
      - 3
      - 3
-     - 3
+     - 5
      - 9
 
-The least bundled-data margin is 1.74 ns at tt and 3.09 ns at ss, both on
-lane 3's last link to the output. The request path of an inner link is
+The least bundled-data margin is 1.75 ns at tt and 3.08 ns at ss, both on
+lane 0's last link to the output. The request path of an inner link is
 about 2.5 ns at tt, against a data path of about 0.7 ns.
 
 With admit and launch, a matched delay of buf_2 alone still outlasts the

@@ -89,32 +89,32 @@ Circuit and sizing
    * - XNA1, XNB1
      - series from ``x`` through n1 to nr, gates A and B
      - nfet_01v8
-     - 0.42
+     - 0.50
      - 0.15
    * - XNY, then XNA2 and XNB2
      - XNY from ``x`` to n2, gate Y; XNA2 and XNB2 in parallel from n2 to nr
      - nfet_01v8
-     - 0.42
+     - 0.50
      - 0.15
    * - XNR
      - from nr to VGND, gate RESET_B
      - nfet_01v8
-     - 0.42
+     - 0.50
      - 0.15
    * - XPA1, XPB1
      - series from ``x`` through p1 to VPWR, gates A and B
      - pfet_01v8_hvt
-     - 0.42
+     - 0.55
      - 0.15
    * - XPY, then XPA2 and XPB2
      - XPY from ``x`` to p2, gate Y; XPA2 and XPB2 in parallel from p2 to VPWR
      - pfet_01v8_hvt
-     - 0.42
+     - 0.55
      - 0.15
    * - XPR
      - from VPWR to ``x``, gate RESET_B
      - pfet_01v8_hvt
-     - 0.42
+     - 0.55
      - 0.15
    * - output nfet XNI
      - from Y to VGND, gate ``x``
@@ -134,11 +134,66 @@ smallest width. While RESET_B is high, XPR is off and XNR is one more device
 in series with every pull-down path. Neither network ever fights the other,
 so the cell is not ratioed, as c2_1 is not.
 
-The core and the reset devices are at 0.42 um, the smallest width with a
-model for both devices, and at the shortest L, as in c2_1 (see the c2_1
-design note). The output pair is c2_1's. The width study of the c2 family
-at the slow corner comes next and will set these widths together with
-c2_1's and c2p_1's.
+The core and reset nfets are 0.50 um and the pfets 0.55 um, at the shortest
+L, from the family's width study (the c2_1 design note, Core widths of the
+family). The output pair is c2_1's. The study's figures for c2rn_1, as
+ratios to 0.42 / 0.42 unless marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wn / Wp (um)
+     - slowest arc, tt 1.8 / ss 1.6 / tt 0.4 / ss 0.4 V
+     - mean leakage, same points
+     - energy, tt 1.8 / tt 0.4 / ss 0.4 V
+     - input capacitance
+   * - 0.42 / 0.42 (absolute)
+     - 0.3703, 0.6283 ns, 48.3, 16.4 us
+     - 5.22, 8.2, 0.00572, 1.41 pW
+     - 27.3, 1.17, 1.18 fJ
+     - 2.91 fF
+   * - 0.42 / 0.84
+     - 0.72 0.73 1.02 1.25
+     - 0.78 1.11 1.04 1.18
+     - 1.11 1.09 1.11
+     - 1.29
+   * - 0.50 / 0.55
+     - 0.88 0.81 0.73 0.39
+     - 0.77 1.20 1.29 1.20
+     - 1.08 1.07 1.11
+     - 1.16
+   * - 0.50 / 0.70
+     - 0.74 0.67 0.79 0.41
+     - 0.78 1.24 1.29 1.26
+     - 1.12 1.10 1.14
+     - 1.27
+   * - 0.55 / 0.55
+     - 0.90 0.84 0.70 0.26
+     - 0.78 1.53 1.43 1.37
+     - 1.11 1.10 1.15
+     - 1.21
+   * - 0.55 / 0.84
+     - 0.68 0.62 1.01 0.28
+     - 0.79 1.60 1.41 1.48
+     - 1.18 1.16 1.21
+     - 1.40
+   * - 0.60 / 0.90
+     - 0.67 0.60 1.13 0.26
+     - 0.80 1.65 1.58 1.56
+     - 1.22 1.19 1.26
+     - 1.49
+   * - 0.65 / 0.90
+     - 0.68 0.61 1.16 0.24
+     - 0.80 1.68 1.75 1.60
+     - 1.25 1.22 1.28
+     - 1.53
+
+At 0.42 um the cell's three-high nfet stack made it 3.3 times slower than
+c2_1 at ss 0.4 V. 0.50 / 0.55 is the knee of the grid: the slowest arc at
+ss 0.4 V falls to 0.39 of its 0.42 um figure, and past it the gain is small
+while the leakage at ss and at 0.4 V keeps rising (1.2 to 1.3 times at
+0.50 / 0.55). Wider pfets slow tt 0.4 V again. c2rn_1 has no kit cell to be
+held against, so its pair was taken at the knee.
 
 Why not the Van Berkel bridge
 -----------------------------
@@ -180,7 +235,7 @@ run gave these A to Y delays:
      - 0.212
 
 The Liberty delays of the extracted cells are in Results below. The
-family's width study is where the loss is to be bought back.
+family's width study bought part of the loss back (Circuit and sizing).
 
 Layout
 ------
@@ -248,23 +303,24 @@ strips.
    * - B
      - poly contacts on both B lines in the gap, joined by a li1 row
    * - RESET_B
-     - a poly contact on its line in the gap, above the B contacts, with
-       npc that merges with the kit's band and the B contacts' npc
+     - a poly contact on the B row left of its line, on a pad that keeps
+       poly.2 from the first B pad, with npc that runs from the cell edge
+       to the B contacts' npc
    * - Y
      - the Y gate line rises past the VPWR rail to a contact in the upper
        gap, joined on li1 to the inverter's output column
    * - pins
-     - li1 on tracks: RESET_B at 0.23 um over the met1 tracks at 1.19 to
-       1.87 um, B at 1.15 um (1.19 and 1.53), A at 1.61 um (3.23 and
-       3.57), Y at 1.15 um (3.23 to 4.93)
+     - li1 on tracks: RESET_B at 0.23 um and B at 1.15 um over the met1
+       tracks at 1.19 and 1.53 um, A at 1.61 um (3.23 and 3.57), Y at
+       1.15 um (3.23 to 4.93)
 
 The upper half holds the output inverter just left of the A line, so that
 the A bar, which stands right of the inverter's gate line, keeps poly.2 from
-its lower end. The RESET_B contact stands 0.47 um above the B contacts, far
-enough for poly.2 across the corner of the neighbouring B pad and still
-0.26 um below the pfet strip (0.235 um is needed). The RESET_B li1 is as
-tall as the contact's pad from the pin to the pad, which leaves no notch.
-The VGND rail mcon of column 0 sits on the first li1 track, as the kit's
+its lower end. The RESET_B contact shares the B row, as A's contact shares
+its row at the left edge of the upper half, so the pfet strip can grow
+down to 0.915 um before it comes within 0.235 um of a poly contact. The
+first layout put it 0.47 um above the B row, where it held the pfet strip
+to 0.445 um. The VGND rail mcon of column 0 sits on the first li1 track, as the kit's
 cells put theirs, because a kit cell in the row below puts one there too.
 
 Results
@@ -281,16 +337,16 @@ from the committed Liberty files of this change:
      - ss 1.6 V 100 C rise / fall (ns)
      - c2_1 at tt / ss (ns)
    * - A to Y
-     - 0.283 / 0.421
-     - 0.451 / 0.696
+     - 0.276 / 0.370
+     - 0.425 / 0.567
      - 0.188 / 0.229, 0.279 / 0.356
    * - B to Y
-     - 0.283 / 0.424
-     - 0.456 / 0.702
+     - 0.276 / 0.374
+     - 0.428 / 0.576
      - 0.188 / 0.229, 0.279 / 0.355
    * - RESET_B to Y
-     - 0.306 / 0.317
-     - 0.495 / 0.482
+     - 0.299 / 0.288
+     - 0.465 / 0.416
      -
 
 RESET_B's minimum pulse width, from the same Liberty, at the grid's
@@ -308,27 +364,27 @@ smallest load (see the characterisation note):
      - 0.651
      - 1.5
    * - tt 1.8 V 25 C (ns)
-     - 0.192
-     - 0.202
-     - 0.230
-     - 0.298
-     - 0.458
-     - 0.736
-     - 1.189
+     - 0.167
+     - 0.177
+     - 0.205
+     - 0.273
+     - 0.425
+     - 0.675
+     - 1.085
    * - ss 1.6 V 100 C (ns)
-     - 0.309
-     - 0.321
-     - 0.350
-     - 0.422
-     - 0.600
-     - 0.990
-     - 1.662
+     - 0.256
+     - 0.267
+     - 0.294
+     - 0.363
+     - 0.533
+     - 0.865
+     - 1.406
 
 Each is 1.1 times the shortest pulse that reset the cell in a bisection, and
 A = 1, B = 0 was the slower start state at every slew. The width grows with
 the load on Y, because the reset must bring Y low enough that the feedback
 holds ``x`` high once XNR conducts again. At 155.6 fF and a 10 ps slew the
-bisection gave 0.594 ns at tt and 0.844 ns at ss. Liberty's pulse width has
+bisection gave 0.569 ns at tt and 0.804 ns at ss. Liberty's pulse width has
 no load axis, so a reset pulse into a heavily loaded c2rn_1 must be longer
 than the table says. The routed block holds RESET_B low for far longer.
 

@@ -130,8 +130,9 @@ the input ramp is exact because ngspice steps on every ``pwl`` corner. So the
 step must follow the output's own edge. A linear read of an RC edge is off by
 about (step / edge)^2 / 6 of the edge, so ten steps an edge keep a crossing
 within 0.2%. The rule takes the fastest output edge of the library at each
-load, a 20-80% time of 30 ps at no load and 4 ns a pF more (c2_1's fall at
-tt), and steps a tenth of it. The input charge needs the ramp itself
+load, a 20-80% time of 28 ps at no load and 4 ns a pF more (c2p_1's fall at
+tt, 28.9 ps at 0.5 fF since the family was sized; it was c2_1's 30 ps
+before), and steps a tenth of it. The input charge needs the ramp itself
 resolved, so the step is also at most a fifth of the ramp, and never below
 0.5 ps. The reference step of the first Liberty was the ramp over 20 (at least
 0.5 ps), at most 2 ps plus 50 ps a pF.
@@ -148,7 +149,7 @@ ramp, at most 30 ps plus 1.5 ns a pF) must break the bounds, and it does. The
 same file checks that no transition in the committed Liberty is faster than
 the edge that the rule assumes, so a faster cell cannot slip under it.
 
-.. list-table:: The rule against the reference step, largest difference over 294 points (``make step-reference`` on the change that added c2rn_1)
+.. list-table:: The rule against the reference step, largest difference over 294 points (``make step-reference`` on the change that sized the family)
    :header-rows: 1
 
    * - Figure
@@ -157,20 +158,20 @@ the edge that the rule assumes, so a faster cell cannot slip under it.
      - Too coarse a step
    * - delay
      - 0.5% or 0.2 ps
-     - 0.137%
+     - 0.135%
      - 3.2%
    * - transition
      - 0.5% or 0.2 ps
-     - 0.366%
-     - 20.9%
+     - 0.379%
+     - 26.1%
    * - energy
      - 1%
-     - 0.43%
-     - 5.2%
+     - 0.52%
+     - 5.4%
    * - capacitance
      - 1%
-     - 0.23%
-     - 1.8%
+     - 0.61%
+     - 1.6%
 
 Four times the reference step everywhere, as first tried, kept delays within
 0.22% but left transitions 1.9% off at small loads, where its ceiling was too
@@ -221,8 +222,9 @@ plan's 0.3 s.
 
 The width grows with the output load, because Y is both the output and the
 feedback, and Liberty's pulse width has no load axis. At 155.6 fF and a
-10 ps slew c2rn_1 needs 0.594 ns at tt and 0.844 ns at ss, against 0.175 and
-0.281 ns at 0.5 fF. The Verilog model's ``$width`` takes the table at the
+10 ps slew c2rn_1 needs 0.569 ns at tt and 0.804 ns at ss, against 0.152 and
+0.233 ns at 0.5 fF (the bisection's working ends on the change that sized
+the family). The Verilog model's ``$width`` takes the table at the
 specify grid point's slew (0.122 ns).
 
 Budgets
@@ -353,13 +355,17 @@ At 1e-16 S every leakage state of both cells read at most 0.56% lower than
 at 1e-15 S, at both corners, so the figures are the devices' and not the
 solver's.
 
-c2rn_1 came with the change that added its reset. On that change ``make
-lib`` took 2072 transient points and 384 pulse transients of the three cells
-at both corners, 126 s on 8 workers, with the longer pulse process as the
-critical path. Its delays, reset arcs and pulse widths are in the c2rn_1
-design note. Its leakage states read at most 1.08% lower at 1e-16 S than at
-1e-15 S (A = B = 1 under reset at tt, 2.73 against 2.70 pW), the only state
-of the library that moved by more than 1%.
+c2rn_1 came with the change that added its reset, and the family was sized
+in the next one (0.55 / 0.84 um for c2p_1's core and 0.50 / 0.55 um for
+c2rn_1's, see the c2_1 design note). On that change ``make lib`` took 2072
+transient points and 384 pulse transients of the three cells at both
+corners, 153 s on 8 workers, with the longer pulse process as the critical
+path. The delays, reset arcs and pulse widths of c2p_1 and c2rn_1 are in
+their design notes. The table above is from 584092b, before the sizing, and
+its c2_1 columns still hold. c2rn_1's leakage
+states read at most 1.07% lower at 1e-16 S than at 1e-15 S (A = B = 1 under
+reset at tt, 2.76 against 2.73 pW), the only state of the library that moved
+by more than 1%.
 
 signoff's arcs check simulates the tables again at its own grid points and
 passes at both corners. In the signoff run on this Liberty every delay and

@@ -190,10 +190,13 @@ items, and this table gives what covers each now.
      - Widening the c2 core for speed at the slow corner raises its leakage
        there far more than its current, so a width study judged on delay and
        energy alone would pick the leakiest core.
-     - Pending with the sizing of the c2 family, whose study reports delay
-       at the four points, leakage per state and energy against versus_maj3
-       and versus_o21a (``library:stretch:c2p_1_vs_o21a_*`` and the
-       ``c2_1_vs_maj3_*`` rows).
+     - ``make widths`` (``interlockcells/characterise/widths.py``) reports
+       every arc's delay at the four points, every stable state's leakage,
+       energy and input capacitance over the width grid, and the chosen
+       widths were judged on all of them at once (the c2_1 design note,
+       Core widths of the family). c2_1 keeps 0.42 um for that reason. The
+       goals that the chosen widths miss are pending rows with their
+       figures (``library:goal:*``, ``library:stretch:*``).
    * - 15
      - A back-pressure check that expects a fixed number of held tokens
        breaks when lctl_1 replaces the stage controllers, and a planted
@@ -210,9 +213,11 @@ items, and this table gives what covers each now.
      - versus_maj3 gives the mean of the rise and fall delays, and its
        0.4 V input edge is longer than the arc that a versus_o21a bench
        would measure.
-     - Pending with the sizing of the c2 family, which rewrites versus_maj3
-       and adds versus_o21a with every arc printed and edges of 50 ps and
-       5 ns (``library:stretch:c2p_1_vs_o21a_*``).
+     - versus_maj3 and versus_o21a print every arc at every side state,
+       ``delay_ratio`` is the slowest ratio over them, and the input ramps
+       are 50 ps and 5 ns, set apart from the phase. Two crafted runs per
+       deck move the slowest arc from rise to fall and back
+       (``tests/test_versus_maj3.py``, ``tests/test_versus_o21a.py``).
    * - 17
      - Under ``taskset -c 0,1`` Python's ``os.cpu_count()`` gives 8, so the
        characteriser started 8 workers on 2 CPUs and a cost taken as wall

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from interlockcells import template
+from interlockcells.cells.c2 import Widths
 from interlockcells.tech.layers import layer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -104,3 +105,21 @@ def test_everything_on_the_grid(layout):
             box = item.shape().bbox().transformed(item.trans())
             for value in (box.left, box.bottom, box.right, box.top):
                 assert value % 5 == 0, f"{layout.get_info(index)} at {box}"
+
+
+# WIDTHS
+
+def test_widest_core_fits():
+    assert Widths(0.65, 0.915, 1.0).n_strip[1] == pytest.approx(0.885)
+
+
+@pytest.mark.parametrize("n, p, output_p, message", [
+    (0.655, 0.42, 0.84, "nfet strip leaves its band"),
+    (0.42, 0.92, 0.84, "pfet strip reaches the B contacts"),
+    (0.42, 0.42, 1.005, "output pfet of 1.005 um leaves its band"),
+    (0.415, 0.42, 0.84, "n width 0.415 um is under 0.42 um"),
+    (0.42, 0.423, 0.84, "p width 0.423 um is under 0.42 um or off the grid"),
+])
+def test_widths_just_past_a_limit_are_refused(n, p, output_p, message):
+    with pytest.raises(ValueError, match=message):
+        Widths(n, p, output_p)

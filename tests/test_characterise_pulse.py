@@ -174,8 +174,17 @@ def test_reset_width_at_the_fastest_slew(tmp_path):
     result = pulse.run(job, tmp_path / "run")
     assert set(result.brackets) == set(job.cases())
     for bracket in result.brackets.values():
-        assert 0.15 < bracket.holds < bracket.resets < 0.2
+        assert 0.1 < bracket.holds < bracket.resets < 0.3
         assert bracket.resets / bracket.holds <= pulse.RATIO
+
+    # The same run as the committed Liberty's first entry
+    library = specify.read_liberty(ROOT / "lib" / "interlockcells__tt_025C_1v80.lib")
+    cell = next(group for group in library.children("cell") if group.args == ["c2rn_1"])
+    pin = next(group for group in cell.children("pin") if group.args == ["RESET_B"])
+    timing = next(group for group in pin.children("timing") if group.attribute("timing_type") == "min_pulse_width")
+    committed = float(timing.children("fall_constraint")[0].attribute("values")[0].split(",")[0])
+    widest = pulse.MARGIN * pulse.worst(list(result.brackets.values())).resets
+    assert widest == pytest.approx(committed, rel=1e-3)
     assert result.cpu > 0
     assert len((tmp_path / "run" / "trials.txt").read_text().splitlines()) == result.trials + 1
     (line,) = pulse.report(job, result)

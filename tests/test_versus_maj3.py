@@ -1,5 +1,6 @@
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 
 from interlockcells.characterise import bench
 from interlockcells.characterise.corners import corner
+from interlockcells.characterise.function import FUNCTIONS
 from interlockcells.views.specify import read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,16 +37,18 @@ DEVICES = {
 # threshold short of the rail.
 THRESHOLD = 0.6  # V
 
-# Nodes that the cycle moves rail to rail, and stack midpoints that it charges
-# once from VPWR. c2_1 charges n2 on the B rise and p2 on the A fall, and only
-# kicks n1 and p1. In maj3_1 with X on C, each of the three series pairs has
-# its midpoints charged once a cycle.
+# The bench's cycle raises the output twice, and with it the storage node and
+# the kit cell's fed-back input. Stack midpoints are charged from VPWR the
+# number of times given, as traced through the eight edges of each deck.
+OUTPUT_RISES = 2
 SWITCHING = {
-    "c2_1": (("Y", "x"), ("n2", "p2")),
+    "c2_1": (("Y", "x"), {"n1": 1, "n2": 1, "p1": 1, "p2": 1}),
     "sky130_fd_sc_hd__maj3_1": (
         ("X", "C", "a_27_47"),
-        ("a_109_47", "a_265_47", "a_421_47", "a_109_341", "a_265_341", "a_421_341"),
+        {"a_109_47": 2, "a_265_47": 1, "a_421_47": 1, "a_109_341": 2, "a_265_341": 1, "a_421_341": 1},
     ),
+    "c2p_1": (("Y", "x"), {"n1": 1, "p1": 1}),
+    "sky130_fd_sc_hd__o21a_1": (("X", "A2", "a_79_21"), {"a_382_297": 2, "a_297_47": 1}),
 }
 
 
@@ -76,99 +80,187 @@ def node_capacitance(text: str) -> dict[str, float]:
 
 
 def hand_energy(cell: str, load: float, vdd: float) -> float:
-    """C V^2 of one cycle, in J."""
+    """C V^2 of one bench cycle, in J."""
     nets = node_capacitance((bench.EXTRACTED / f"{cell}.spice").read_text())
     full, partial = SWITCHING[cell]
-    return vdd * vdd * (load + sum(nets[net] for net in full)) + vdd * (vdd - THRESHOLD) * sum(nets[net] for net in partial)
+    swing = OUTPUT_RISES * vdd * vdd * (load + sum(nets[net] for net in full))
+    return swing + vdd * (vdd - THRESHOLD) * sum(count * nets[net] for net, count in partial.items())
 
 
-def deck_load() -> float:
-    match = re.search(r"(?m)^\.param\s+cload\s*=\s*([\d.]+)f\s*$", bench.VERSUS_MAJ3.deck.read_text())
-    assert match, "benches/versus_maj3.sp must set cload in fF"
+def deck_load(run: bench.Bench) -> float:
+    match = re.search(r"(?m)^\.param\s+cload\s*=\s*([\d.]+)f\s*$", run.deck.read_text())
+    assert match, f"{run.deck.name} must set cload in fF"
     return float(match.group(1)) * 1e-15
 
 
-# HAND CHECK AT TT 1.8 V
+# LIBERTY GRID POINT
+# The bench is run once with its ramp and load on a point of the committed
+# Liberty's grid, which the characteriser took from runs of its own.
+GRID_SLEW = 0.0531329  # ns, 20-80%
+GRID_LOAD = 0.003388671  # pF
+GRID_SETTINGS = {"tramp": f"{GRID_SLEW / 0.6:.6g}n", "cload": f"{GRID_LOAD * 1e3:.7g}f"}
+LIBERTY_TOLERANCE = 0.04
+
+
+def liberty_delay(cell: str, pin: str, edge: str) -> float:
+    """Table value of one arc at the grid point, in ns."""
+    library = read_liberty(ROOT / "lib" / "interlockcells__tt_025C_1v80.lib")
+    group = [group for group in library.children("cell") if group.args == [cell]][0]
+    output = [pin for pin in group.children("pin") if pin.args == ["Y"]][0]
+    timing = [timing for timing in output.children("timing") if timing.attribute("related_pin") == pin][0]
+    table = timing.children(edge)[0]
+
+    def numbers(words):
+        return [float(item) for item in ",".join(words).split(",")]
+
+    row = [index for index, value in enumerate(numbers(table.attribute("index_1"))) if value == pytest.approx(GRID_SLEW)]
+    column = [index for index, value in enumerate(numbers(table.attribute("index_2"))) if value == pytest.approx(GRID_LOAD)]
+    assert row and column, f"{cell} {pin} {edge}: the grid point is not on the table's axes"
+    return numbers([table.attribute("values")[row[0]]])[column[0]]
+
+
+# CRAFTED RUNS
+# Our cell's output pfet or nfet is drawn longer, which makes its rise or its
+# fall arcs a few times slower, so that the slowest ratio moves from one group
+# of arcs to the other. A pfet at L = 1 um left Y of c2p_1 short of the rail
+# within half a phase, so it takes 0.5 um.
+WEAK_LENGTH = {"VPWR": 0.5, "VGND": 1}  # um
+
+
+def weakened(text: str, rail: str) -> str:
+    pattern = rf"(?m)^(X\d+ Y x {rail} .*) l=0\.15$"
+    assert len(re.findall(pattern, text)) == 1, f"no single output device to {rail}"
+    return re.sub(pattern, rf"\1 l={WEAK_LENGTH[rail]}", text)
+
+
+def crafted(run: bench.Bench, rail: str, folder: Path) -> Path:
+    ours, kit = run.cells
+    folder.mkdir(parents=True)
+    (folder / f"{ours}.spice").write_text(weakened((bench.EXTRACTED / f"{ours}.spice").read_text(), rail))
+    shutil.copy(bench.EXTRACTED / f"{kit}.spice", folder / f"{kit}.spice")
+    return folder
+
+
+def statetable_arcs(run: bench.Bench) -> dict[str, bool]:
+    """Each switching edge of our cell named as in the deck, with True where Y rises."""
+    function = FUNCTIONS[run.cells[0]]
+    arcs = {}
+    for edge in function.edges():
+        if not edge.switches:
+            continue
+        side = [f"{pin.lower()}{value}" for pin, value in zip(function.inputs, edge.vector) if pin != edge.pin]
+        arcs["_".join([edge.pin.lower(), "rise" if edge.rising else "fall", *side])] = edge.output_rising
+    return arcs
+
+
+def bench_runs(run: bench.Bench, folder: Path) -> dict[str, bench.Result]:
+    """The deck at tt as it stands, at the grid point and with each crafted cell, run side by side."""
+    where = bench.point("tt")
+    jobs = {
+        "typical": dict(runs=folder / "typical"),
+        "grid": dict(runs=folder / "grid", settings=GRID_SETTINGS),
+        "slow_rise": dict(runs=folder / "slow_rise", extracted=crafted(run, "VPWR", folder / "weak_pfet")),
+        "slow_fall": dict(runs=folder / "slow_fall", extracted=crafted(run, "VGND", folder / "weak_nfet")),
+    }
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(bench.run, run, where, **options) for name, options in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def check_slowest_pick(run: bench.Bench, result: bench.Result, rising: bool) -> None:
+    arcs = statetable_arcs(run)
+    ratios = {arc: result.figures[run.versus.arc(arc)[2]] for arc in run.versus.arcs}
+    slowest = max(ratios, key=ratios.get)
+    slower = [arc for arc in ratios if arcs[arc] == rising]
+    faster = [arc for arc in ratios if arcs[arc] != rising]
+    assert min(ratios[arc] for arc in slower) > max(ratios[arc] for arc in faster), ratios
+    assert arcs[slowest] == rising
+    assert result.figures["delay_ratio"] == pytest.approx(ratios[slowest], rel=1e-6)
+
+
+# RUNS AT TT 1.8 V
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    return bench.run(bench.VERSUS_MAJ3, bench.point("tt"), runs=tmp_path_factory.mktemp("runs"))
+def runs(tmp_path_factory):
+    return bench_runs(bench.VERSUS_MAJ3, tmp_path_factory.mktemp("versus_maj3"))
 
 
 @pytest.mark.parametrize("cell, figure", [("c2_1", "c2_energy_fj"), ("sky130_fd_sc_hd__maj3_1", "maj3_energy_fj")])
-def test_energy_against_cv2(typical, cell, figure):
+def test_energy_against_cv2(runs, cell, figure):
     vdd = corner("tt").vdd
-    estimate = hand_energy(cell, deck_load(), vdd) * 1e15
-    ratio = typical.figures[figure] / estimate
-    assert 0.7 <= ratio <= 1.4, f"{cell}: bench {typical.figures[figure]:.2f} fJ, C V^2 {estimate:.2f} fJ"
+    estimate = hand_energy(cell, deck_load(bench.VERSUS_MAJ3), vdd) * 1e15
+    ratio = runs["typical"].figures[figure] / estimate
+    assert 0.85 <= ratio <= 1.15, f"{cell}: bench {runs['typical'].figures[figure]:.2f} fJ, C V^2 {estimate:.2f} fJ"
 
 
-def test_hand_check_catches_a_lost_load(typical):
+def test_hand_check_catches_a_lost_load(runs):
     vdd = corner("tt").vdd
-    without_load = (hand_energy("c2_1", deck_load(), vdd) - deck_load() * vdd * vdd) * 1e15
-    assert not 0.7 <= typical.figures["c2_energy_fj"] / without_load <= 1.4
+    load = deck_load(bench.VERSUS_MAJ3)
+    without_load = (hand_energy("c2_1", load, vdd) - OUTPUT_RISES * load * vdd * vdd) * 1e15
+    assert not 0.85 <= runs["typical"].figures["c2_energy_fj"] / without_load <= 1.15
 
 
-# SECOND SIMULATION OF THE DELAY
-# The bench's c2_1 delay at tt 1.8 V is compared with the committed Liberty, which
-# the characteriser took from other runs: A rising with B = 1 and A falling with B = 0.
-
-def interpolate(index_1, index_2, rows, slew, load):
-    """Bilinear value of a 7 by 7 table between its grid points."""
-    i = max(k for k in range(len(index_1) - 1) if index_1[k] <= slew)
-    j = max(k for k in range(len(index_2) - 1) if index_2[k] <= load)
-    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return (
-        rows[i][j] * (1 - u) * (1 - v) + rows[i + 1][j] * u * (1 - v)
-        + rows[i][j + 1] * (1 - u) * v + rows[i + 1][j + 1] * u * v
-    )
+@pytest.mark.parametrize(
+    "arc, pin, edge",
+    [("a_rise_b1", "A", "cell_rise"), ("a_fall_b0", "A", "cell_fall"), ("b_rise_a1", "B", "cell_rise"), ("b_fall_a0", "B", "cell_fall")],
+)
+def test_delay_against_liberty(runs, arc, pin, edge):
+    delay = runs["grid"].figures[f"c2_{arc}_ns"]
+    table = liberty_delay("c2_1", pin, edge)
+    assert delay / table == pytest.approx(1, abs=LIBERTY_TOLERANCE), f"bench {delay:.4f} ns, Liberty {table:.4f} ns"
 
 
-def liberty_delay(edge: str, slew: float, load: float) -> float:
-    library = read_liberty(ROOT / "lib" / "interlockcells__tt_025C_1v80.lib")
-    cell = [group for group in library.children("cell") if group.args == ["c2_1"]][0]
-    output = [pin for pin in cell.children("pin") if pin.args == ["Y"]][0]
-    timing = [group for group in output.children("timing") if group.attribute("related_pin") == "A"][0]
-    table = timing.children(edge)[0]
-
-    def numbers(text):
-        return [float(item) for item in text.split(",")]
-
-    rows = [numbers(row) for row in table.attribute("values")]
-    return interpolate(numbers(",".join(table.attribute("index_1"))), numbers(",".join(table.attribute("index_2"))), rows, slew, load)
+def test_grid_settings_reach_the_deck(runs):
+    text = runs["grid"].deck.read_text()
+    assert f".param tramp={GRID_SETTINGS['tramp']}" in text
+    assert runs["grid"].figures["c2_a_rise_b1_ns"] != runs["typical"].figures["c2_a_rise_b1_ns"]
 
 
-def deck_slew() -> float:
-    """20-80% slew of the bench's ramp at tt, in ns (tramp is tphase/100, tphase 5 ns from 1.6 V up)."""
-    return 0.6 * 5.0 / 100
+@pytest.mark.parametrize("case, rising", [("slow_rise", True), ("slow_fall", False)])
+def test_slowest_ratio_is_picked(runs, case, rising):
+    check_slowest_pick(bench.VERSUS_MAJ3, runs[case], rising)
 
 
-def test_interpolation_of_a_known_plane():
-    axis = [0.0, 1.0, 3.0]
-    rows = [[2 * a + 5 * b for b in axis] for a in axis]
-    assert interpolate(axis, axis, rows, 2.0, 0.5) == pytest.approx(6.5)
-
-
-def test_delay_against_liberty(typical):
-    load = deck_load() * 1e12
-    rise = liberty_delay("cell_rise", deck_slew(), load)
-    fall = liberty_delay("cell_fall", deck_slew(), load)
-    ratio = typical.figures["c2_delay_ns"] / ((rise + fall) / 2)
-    assert 0.8 <= ratio <= 1.25, f"bench {typical.figures['c2_delay_ns']:.4f} ns, Liberty rise {rise:.4f} fall {fall:.4f} ns"
-
-
-def test_run_folder_is_named_by_label(typical):
+def test_run_folder_is_named_by_label(runs):
+    typical = runs["typical"]
     assert typical.label == "tt_025C_1v80"
     assert typical.deck.parent.name == "tt_025C_1v80"
     assert typical.deck.read_text().startswith("c2_1 beside")
 
 
+# DECKS
+
+@pytest.mark.parametrize("run", bench.KNOWN.values(), ids=bench.KNOWN)
+def test_arcs_follow_the_statetable(run):
+    assert set(run.versus.arcs) == set(statetable_arcs(run))
+
+
+@pytest.mark.parametrize("run", bench.KNOWN.values(), ids=bench.KNOWN)
+def test_every_stable_state_leaks(run):
+    function = FUNCTIONS[run.cells[0]]
+    states = {"".join(map(str, vector)) + f"_{state}" for vector, state in function.stable_pairs()}
+    text = run.deck.read_text()
+    for prefix in (run.versus.ours, run.versus.kit):
+        assert set(re.findall(rf"(?m)^vleak_{prefix}_(\d+_\d) ", text)) == states
+
+
+@pytest.mark.parametrize("run", bench.KNOWN.values(), ids=bench.KNOWN)
+def test_transient_is_bounded(run):
+    control = run.deck.read_text().split(".control")[1]
+    assert "set num_threads=1" in control
+    assert re.search(r"(?m)^stop after \d+\n(.*\n)*?^run$", control)
+
+
 # PARSER
 
+def read_case(cases: Path, run: bench.Bench, case: str) -> dict[str, float]:
+    log = cases / "bench" / run.name / f"{case}.log"
+    return bench.read_figures(log.read_text(), f"{case}.sp", run.figures)
+
+
 def test_good_log(cases):
-    figures = bench.read_figures((cases / "bench" / "good.log").read_text(), "good.sp", bench.VERSUS_MAJ3.figures)
-    assert figures["energy_ratio"] == pytest.approx(0.8966754)
+    figures = read_case(cases, bench.VERSUS_MAJ3, "good")
+    assert figures["delay_ratio"] == pytest.approx(0.6672742)
     assert set(figures) == set(bench.VERSUS_MAJ3.figures)
 
 
@@ -176,19 +268,19 @@ def test_good_log(cases):
     "case, message",
     [
         ("missing_figure", "no figure leakage_ratio"),
-        ("garbled_value", "energy_ratio '8.96675q-01' is not a number"),
+        ("garbled_value", "energy_ratio '8.51339q-01' is not a number"),
         ("nan_value", "delay_ratio 'nan' is not a finite number"),
-        ("error_line", "ngspice: Error: measure  maj3_rise_s"),
-        ("printed_twice", "c2_delay_ns printed 2 times"),
+        ("error_line", "ngspice: Error: measure  maj3_b_fall_a0_s  trig(TARG) : out of interval"),
+        ("printed_twice", "c2_a_rise_b1_ns printed 2 times"),
     ],
 )
 def test_bad_log_fails(cases, case, message):
     with pytest.raises(bench.BenchError, match=re.escape(f"{case}.sp: {message}")):
-        bench.read_figures((cases / "bench" / f"{case}.log").read_text(), f"{case}.sp", bench.VERSUS_MAJ3.figures)
+        read_case(cases, bench.VERSUS_MAJ3, case)
 
 
 def test_error_on_stderr_fails(cases):
-    output = (cases / "bench" / "good.log").read_text()
+    output = (cases / "bench" / "versus_maj3" / "good.log").read_text()
     with pytest.raises(bench.BenchError, match="ngspice: Error: unknown subckt"):
         bench.read_figures(output, "good.sp", bench.VERSUS_MAJ3.figures, errors="Error: unknown subckt: x1 a 0 nokit_cell")
 
@@ -217,6 +309,13 @@ def test_supply_goes_after_the_body(tmp_path):
     assert any(line.endswith(" ss") and line.startswith(".lib") for line in lines)
     assert ".temp 100" in lines
     assert any("gmin=1e-15" in line for line in lines)
+
+
+def test_settings_go_after_the_body(tmp_path):
+    deck = bench.write_deck(bench.VERSUS_MAJ3, bench.point("tt"), tmp_path, settings={"cload": "8.8f", "tramp": "0.1n"})
+    lines = deck.read_text().split("\n")
+    assert lines[-5:] == [".param cload=8.8f", ".param tramp=0.1n", ".param vdd=1.8", ".end", ""]
+    assert lines.index(".param cload = 5f") < lines.index(".param cload=8.8f")
 
 
 def test_point_label():

@@ -61,12 +61,12 @@ def met1_track(index: int) -> float:
 
 
 # BANDS AND ROWS (y, um)
-# The bridge strips take the outer edge of the lower nfet band and stand near the inner edge
-# of the lower pfet band, which leaves the widest gap for the links between them.
+# The core strips take the outer edge of the lower nfet band and the top of the lower pfet band,
+# and grow towards the gap as they widen, which leaves the gap's rows where they are.
 
-BRIDGE_WIDTH = 0.42
-N_STRIP = (template.band("nfet_lower")[0], snap(template.band("nfet_lower")[0] + BRIDGE_WIDTH))
-INVERTER_P = (snap(template.band("pfet_upper")[1] - 0.84), template.band("pfet_upper")[1])  # W = 0.84
+N_BOTTOM = template.band("nfet_lower")[0]
+OUTPUT_P = 0.84  # um; c2_1's A bar leaves no room for more
+INVERTER_P = (snap(template.band("pfet_upper")[1] - OUTPUT_P), template.band("pfet_upper")[1])
 
 
 
@@ -103,7 +103,6 @@ A_GATE = 0
 BAR_TO_INVERTER = (Inverter(4).gate - HALF_GATE) - (contact(2) + PITCH / 2 + HALF_GATE)
 BAR_RISE = snap_up(math.sqrt(max(0.0, POLY_SPACE ** 2 - BAR_TO_INVERTER ** 2)) + 0.005)  # one grid step spare
 P_TOP = snap_down(INVERTER_P[0] - ENDCAP - BAR_RISE - GATE - POLY_SPACE - ENDCAP)
-P_STRIP = (snap(P_TOP - BRIDGE_WIDTH), P_TOP)
 
 VGND_TOP = template.VGND_RAILS[0][1]
 VPWR_BOTTOM = template.VPWR_RAIL[0]
@@ -116,7 +115,7 @@ N_CONTACT_Y = snap(N_PAD_TOP - LI_COVER - HALF_CUT)
 N_STRAP_Y = snap(VGND_TOP + M1_SPACE + M1_SIDE + HALF_CUT)
 N_PAD_BOTTOM = snap(N_CONTACT_Y - HALF_CUT - LI_COVER)
 
-P_CONTACT_Y = snap(P_STRIP[1] - DIFF_COVER - HALF_CUT)
+P_CONTACT_Y = snap(P_TOP - DIFF_COVER - HALF_CUT)
 P_STRAP_Y = snap(VPWR_BOTTOM - M1_SPACE - M1_SIDE - HALF_CUT)
 P_PAD_TOP = snap(P_CONTACT_Y + HALF_CUT + LI_COVER)
 P_PAD_BOTTOM = snap(min(P_STRAP_Y - HALF_CUT, P_CONTACT_Y - HALF_CUT - LI_COVER))
@@ -124,7 +123,7 @@ P_ROW = (snap(P_PAD_BOTTOM - LI_SPACE - LI_WIDTH), snap(P_PAD_BOTTOM - LI_SPACE)
 B_PIN = (snap(B_ROW_Y - HALF_CUT), snap(met1_track(4) + HALF_CUT))
 
 # Above the lower pfet strip, under the VPWR rail
-GATE_TOP = snap(P_STRIP[1] + ENDCAP)
+GATE_TOP = snap(P_TOP + ENDCAP)
 A_BAR = (snap(GATE_TOP + POLY_SPACE), snap(GATE_TOP + POLY_SPACE + GATE))
 
 # Upper half: the output inverter, the A contact, and the gate contacts in the upper gap
@@ -136,22 +135,56 @@ A_PIN = (snap(A_CONTACT_Y - HALF_CUT), snap(met1_track(11) + HALF_CUT))
 A_PIN_X = li1_track(0)
 A_CONTACT_X = snap(max(A_PIN_X, POLY_SPACE / 2 + PAD_SIDE + HALF_CUT))  # pad keeps poly.2 / 2 from the edge
 NPC_BANDS = ((0.975, 1.345), template.mirror_y(0.975, 1.345))  # the kit's npc band, both halves
+MODEL_WIDTH = 0.42  # smallest W with a model for both devices
 
 
 def check_rows() -> None:
     """Spacings that the row arithmetic above leaves implicit."""
     assert N_STRAP_Y + HALF_CUT <= N_PAD_TOP, "n2 strap mcon outside its pad"
     assert (P_PAD_TOP - P_PAD_BOTTOM) * LI_WIDTH >= RULES["li.6"] - 1e-9, "p pads under li.6"
-    assert N_PAD_BOTTOM - N_STRIP[0] >= 0 and N_CONTACT_Y - HALF_CUT - N_STRIP[0] >= DIFF_COVER
+    assert N_PAD_BOTTOM - N_BOTTOM >= 0 and N_CONTACT_Y - HALF_CUT - N_BOTTOM >= DIFF_COVER
     assert B_PIN[1] + LI_SPACE <= P_ROW[0], "B pin reaches the p row"
-    assert B_ROW_Y - HALF_CUT - N_STRIP[1] >= CONTACT_TO_NDIFF
     assert UPPER_ROW[0] - INVERTER_P[1] >= CONTACT_TO_PDIFF, "upper gate contacts too near the pfet"
     assert A_CONTACT_Y - HALF_CUT - PAD_END - A_BAR[1] >= POLY_SPACE, "A pad too near the A bar"
     assert math.hypot(BAR_TO_INVERTER, INVERTER_P[0] - ENDCAP - A_BAR[1]) >= POLY_SPACE
-    assert P_STRIP[0] >= template.band("pfet_lower")[0]
 
 
 check_rows()
+
+
+@dataclass(frozen=True)
+class Widths:
+    """Device widths (um): the core nfets and pfets, and the output inverter's pfet."""
+
+    n: float
+    p: float
+    output_p: float = OUTPUT_P
+
+    def __post_init__(self):
+        for name, value in (("n", self.n), ("p", self.p), ("output_p", self.output_p)):
+            if value < MODEL_WIDTH - 1e-9 or abs(snap(value) - value) > 1e-9:
+                raise ValueError(f"{name} width {value} um is under {MODEL_WIDTH} um or off the grid")
+        if self.output_p > INVERTER_P[1] - template.band("pfet_upper")[0] + 1e-9:
+            raise ValueError(f"output pfet of {self.output_p} um leaves its band")
+        top, bottom = self.n_strip[1], self.p_strip[0]
+        for room, need, what in (
+            (template.band("nfet_lower")[1] - top, 0, "nfet strip leaves its band"),
+            (B_ROW_Y - HALF_CUT - top, CONTACT_TO_NDIFF, "nfet strip reaches the B contacts"),
+            (NPC_BANDS[0][0] - top, NPC_TO_GATE, "nfet strip reaches the npc band"),
+            (bottom - template.band("pfet_lower")[0], 0, "pfet strip leaves its band"),
+            (bottom - (B_ROW_Y + HALF_CUT), CONTACT_TO_PDIFF, "pfet strip reaches the B contacts"),
+            (bottom - (B_ROW_Y + HALF_CUT + NPC_COVER), NPC_TO_GATE, "pfet strip reaches the npc"),
+        ):
+            if room < need - 1e-9:
+                raise ValueError(f"core widths {self.n} and {self.p} um: {what}")
+
+    @property
+    def n_strip(self) -> tuple[float, float]:
+        return N_BOTTOM, snap(N_BOTTOM + self.n)
+
+    @property
+    def p_strip(self) -> tuple[float, float]:
+        return snap(P_TOP - self.p), P_TOP
 
 
 # DRAWING HELPERS
@@ -280,13 +313,14 @@ class Upper:
     a_pin: tuple[float, tuple[float, float]] = (A_PIN_X, A_PIN)
 
 
-def upper_half(component, width: float, y_gate: int, upper: Upper = Upper()) -> None:
+def upper_half(component, width: float, y_gate: int, upper: Upper = Upper(), output_p: float = OUTPUT_P) -> None:
     inverter = Inverter(y_gate if upper.inverter_gate is None else upper.inverter_gate)
+    inverter_p = (snap(INVERTER_P[1] - output_p), INVERTER_P[1])   # hangs from the top of its band
 
     # INVERTER DEVICES
-    for low, high in (INVERTER_P, INVERTER_N):
+    for low, high in (inverter_p, INVERTER_N):
         rect(component, "diff.drawing", inverter.left, low, inverter.right, high)
-    gate_line(component, inverter.gate, INVERTER_P[0] - ENDCAP, INVERTER_N[1] + ENDCAP)
+    gate_line(component, inverter.gate, inverter_p[0] - ENDCAP, INVERTER_N[1] + ENDCAP)
     for y in INVERTER_P_CONTACTS:
         cut(component, "licon1.drawing", inverter.supply, y)
         cut(component, "licon1.drawing", inverter.output, y)
@@ -359,7 +393,7 @@ def lower_common(component, b_gates: list[int], width: float, y_gate: int) -> No
          right + HALF_CUT + NPC_COVER, B_ROW_Y + HALF_CUT + NPC_COVER)
 
     # Y GATE LINE
-    gate_line(component, gate(y_gate), N_STRIP[0] - ENDCAP, UPPER_ROW_Y)
+    gate_line(component, gate(y_gate), N_BOTTOM - ENDCAP, UPPER_ROW_Y)
 
     # IMPLANT CUT FOR POLY CONTACTS
     # The kit's cells run npc as a band to the cell edges, so ours is drawn full width too and
@@ -383,19 +417,25 @@ def rails(component, ground_columns: list[int], power_columns: list[int], width:
 
 C2_SITES = 6
 C2_Y_GATE = 4
-C2_N = Strip(N_STRIP, 0, ("n1", "x", "n2", "VGND", "n1", "n2"), (N_CONTACT_Y,))
-C2_P = Strip(P_STRIP, 0, ("p1", "x", "p2", "VPWR", "p1", "p2"), (P_CONTACT_Y,))
+C2_N = ("n1", "x", "n2", "VGND", "n1", "n2")
+C2_P = ("p1", "x", "p2", "VPWR", "p1", "p2")
+C2_WIDTHS = Widths(n=0.42, p=0.42)
 
 
-def c2_1() -> gf.Component:
+def strips(widths: Widths, n_nets: tuple, p_nets: tuple) -> tuple[Strip, Strip]:
+    return (Strip(widths.n_strip, 0, n_nets, (N_CONTACT_Y,)), Strip(widths.p_strip, 0, p_nets, (P_CONTACT_Y,)))
+
+
+def c2_1(widths: Widths = C2_WIDTHS) -> gf.Component:
     component = gf.Component("c2_1")
     component.add_ref(template.frame(C2_SITES, "c2_1_frame"))
     width = snap(C2_SITES * template.SITE_WIDTH)
+    n_strip, p_strip = strips(widths, C2_N, C2_P)
 
     # STRIPS AND GATES
-    C2_N.draw(component)
-    C2_P.draw(component)
-    bottom = N_STRIP[0] - ENDCAP
+    n_strip.draw(component)
+    p_strip.draw(component)
+    bottom = N_BOTTOM - ENDCAP
     gate_line(component, gate(0), bottom, A_BAR[1])
     gate_line(component, gate(1), bottom, GATE_TOP)
     gate_line(component, gate(2), bottom, A_BAR[1])
@@ -404,16 +444,16 @@ def c2_1() -> gf.Component:
 
     # CONTACT PADS
     n_plain = (N_PAD_BOTTOM, N_PAD_TOP)
-    contact_pads(component, C2_N, {"VGND": -HALF_CUT}, {"n1": N1_ROW[1]}, n_plain)
-    contact_pads(component, C2_P, {"p1": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
+    contact_pads(component, n_strip, {"VGND": -HALF_CUT}, {"n1": N1_ROW[1]}, n_plain)
+    contact_pads(component, p_strip, {"p1": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
                  {"VPWR": template.ROW_HEIGHT}, (P_PAD_BOTTOM, P_PAD_TOP))
-    rails(component, C2_N.columns("VGND"), C2_P.columns("VPWR"), width)
+    rails(component, n_strip.columns("VGND"), p_strip.columns("VPWR"), width)
 
     # LINKS
     li1_row(component, contact(0), contact(4), N1_ROW)
     li1_row(component, contact(0), contact(4), P_ROW)
-    met1_strap(component, [contact(k) for k in C2_N.columns("n2")], N_STRAP_Y)
-    met1_strap(component, [contact(k) for k in C2_P.columns("p2")], P_STRAP_Y)
+    met1_strap(component, [contact(k) for k in n_strip.columns("n2")], N_STRAP_Y)
+    met1_strap(component, [contact(k) for k in p_strip.columns("p2")], P_STRAP_Y)
 
     # X ACROSS THE GAP
     # Met1 crosses the li1 rows of the gap. It is 0.29 wide so that the mcons' m1.5 covers lie
@@ -425,7 +465,7 @@ def c2_1() -> gf.Component:
          x_column + HALF_CUT + M1_END, P_STRAP_Y + HALF_CUT + M1_SIDE)
 
     lower_common(component, [1, 3], width, C2_Y_GATE)
-    upper_half(component, width, C2_Y_GATE)
+    upper_half(component, width, C2_Y_GATE, output_p=widths.output_p)
     return component
 
 
@@ -437,33 +477,35 @@ def c2_1() -> gf.Component:
 
 C2P_SITES = 5
 C2P_Y_GATE = 3
-C2P_N = Strip(N_STRIP, 0, ("x", "n1", "VGND", None, "n1"), (N_CONTACT_Y,))
-C2P_P = Strip(P_STRIP, 0, ("VPWR", "x", None, None, "VPWR"), (P_CONTACT_Y,))
+C2P_N = ("x", "n1", "VGND", None, "n1")
+C2P_P = ("VPWR", "x", None, None, "VPWR")
+C2P_WIDTHS = Widths(n=0.55, p=0.84)
 
 
-def c2p_1() -> gf.Component:
+def c2p_1(widths: Widths = C2P_WIDTHS) -> gf.Component:
     component = gf.Component("c2p_1")
     component.add_ref(template.frame(C2P_SITES, "c2p_1_frame"))
     width = snap(C2P_SITES * template.SITE_WIDTH)
+    n_strip, p_strip = strips(widths, C2P_N, C2P_P)
 
     # STRIPS AND GATES
-    C2P_N.draw(component)
-    C2P_P.draw(component)
-    gate_line(component, gate(1), N_STRIP[0] - ENDCAP, GATE_TOP)
-    gate_line(component, gate(0), N_STRIP[0] - ENDCAP, GATE_TOP)
+    n_strip.draw(component)
+    p_strip.draw(component)
+    gate_line(component, gate(1), N_BOTTOM - ENDCAP, GATE_TOP)
+    gate_line(component, gate(0), N_BOTTOM - ENDCAP, GATE_TOP)
 
     # CONTACT PADS
-    contact_pads(component, C2P_N, {"VGND": -HALF_CUT}, {"n1": N1_ROW[1], "x": P_ROW[1]}, (N_PAD_BOTTOM, N_PAD_TOP))
-    contact_pads(component, C2P_P, {"x": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
+    contact_pads(component, n_strip, {"VGND": -HALF_CUT}, {"n1": N1_ROW[1], "x": P_ROW[1]}, (N_PAD_BOTTOM, N_PAD_TOP))
+    contact_pads(component, p_strip, {"x": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
                  {"VPWR": template.ROW_HEIGHT}, (P_PAD_BOTTOM, P_PAD_TOP))
-    rails(component, C2P_N.columns("VGND"), C2P_P.columns("VPWR"), width)
+    rails(component, n_strip.columns("VGND"), p_strip.columns("VPWR"), width)
 
     # LINKS
     li1_row(component, contact(1), contact(4), N1_ROW)
     li1_row(component, contact(0), contact(1), P_ROW)
 
     lower_common(component, [1], width, C2P_Y_GATE)
-    upper_half(component, width, C2P_Y_GATE)
+    upper_half(component, width, C2P_Y_GATE, output_p=widths.output_p)
     return component
 
 
@@ -472,14 +514,15 @@ def c2p_1() -> gf.Component:
 # reset nfet in series under the whole pull-down and a reset pfet across the pull-up. Its nfet
 # graph has two nodes of odd degree, so each network is one strip of six gates (RESET_B, B, A,
 # B, A, Y): one column more than c2_1. The Van Berkel bridge with one reset nfet has four odd
-# nodes and needs a second strip (see the c2rn_1 design note). RESET_B is contacted in the lower
-# gap at the left edge; the inverter stands left of the second A line, x rises on the first
+# nodes and needs a second strip (see the c2rn_1 design note). RESET_B is contacted on the B
+# row at the left edge; the inverter stands left of the second A line, x rises on the first
 # contact column, and the A contact and pin stand right of the A line.
 
 C2RN_SITES = 7
 C2RN_Y_GATE = 5
-C2RN_N = Strip(N_STRIP, 0, ("VGND", "nr", "n2", "nr", None, "x", "n2"), (N_CONTACT_Y,))
-C2RN_P = Strip(P_STRIP, 0, ("x", "VPWR", "p2", "VPWR", None, "x", "p2"), (P_CONTACT_Y,))
+C2RN_N = ("VGND", "nr", "n2", "nr", None, "x", "n2")
+C2RN_P = ("x", "VPWR", "p2", "VPWR", None, "x", "p2")
+C2RN_WIDTHS = Widths(n=0.5, p=0.55)
 C2RN_UPPER = Upper(
     inverter_gate=2,
     x_rise=contact(0),
@@ -488,32 +531,31 @@ C2RN_UPPER = Upper(
     a_pin=(li1_track(3), (snap(met1_track(9) - HALF_CUT), snap(met1_track(10) + HALF_CUT))),
 )
 
-# RESET_B contact: above the B contacts by poly.2 across the corner of the neighbouring B pad,
-# and below the pfet strip by the poly contact's spacing to p-diffusion.
-B_PAD_TOP = snap(B_ROW_Y + HALF_CUT + PAD_END)
-R_PAD_RISE = snap_up(math.sqrt(POLY_SPACE ** 2 - (PITCH - 2 * (HALF_CUT + PAD_SIDE)) ** 2))
-R_ROW_Y = snap(B_PAD_TOP + R_PAD_RISE + PAD_END + HALF_CUT)
-R_PIN = (snap(met1_track(3) - HALF_CUT), snap(met1_track(5) + HALF_CUT))
+# The RESET_B contact stands left of its line, as A's does at the top, so that its pad keeps
+# poly.2 from the first B contact's pad on the same row.
+R_CONTACT_X = A_CONTACT_X
 
 
-def check_reset_rows() -> None:
-    assert P_STRIP[0] - (R_ROW_Y + HALF_CUT) >= CONTACT_TO_PDIFF, "RESET_B contact too near the pfet strip"
-    assert P_PAD_BOTTOM - R_PIN[1] >= LI_SPACE, "RESET_B pin too near the x pad"
-    assert R_ROW_Y + HALF_CUT + LI_COVER <= R_PIN[1]
+def check_reset_row() -> None:
+    pad_right = gate(0) + HALF_GATE
+    b_pad_left = gate(1) - HALF_CUT - PAD_SIDE
+    assert b_pad_left - pad_right >= POLY_SPACE, "RESET_B pad too near the B pad"
+    assert gate(1) - HALF_CUT - LI_COVER - (R_CONTACT_X + HALF_CUT) >= LI_SPACE, "RESET_B li1 too near the B row"
 
 
-check_reset_rows()
+check_reset_row()
 
 
-def c2rn_1() -> gf.Component:
+def c2rn_1(widths: Widths = C2RN_WIDTHS) -> gf.Component:
     component = gf.Component("c2rn_1")
     component.add_ref(template.frame(C2RN_SITES, "c2rn_1_frame"))
     width = snap(C2RN_SITES * template.SITE_WIDTH)
+    n_strip, p_strip = strips(widths, C2RN_N, C2RN_P)
 
     # STRIPS AND GATES
-    C2RN_N.draw(component)
-    C2RN_P.draw(component)
-    bottom = N_STRIP[0] - ENDCAP
+    n_strip.draw(component)
+    p_strip.draw(component)
+    bottom = N_BOTTOM - ENDCAP
     for k in (0, 1, 3):
         gate_line(component, gate(k), bottom, GATE_TOP)
     for k in (2, 4):
@@ -521,16 +563,16 @@ def c2rn_1() -> gf.Component:
     rect(component, "poly.drawing", gate(2) - HALF_GATE, A_BAR[0], gate(4) + HALF_GATE, A_BAR[1])
 
     # CONTACT PADS
-    contact_pads(component, C2RN_N, {"VGND": -HALF_CUT}, {"n2": N1_ROW[1]}, (N_PAD_BOTTOM, N_PAD_TOP))
-    contact_pads(component, C2RN_P, {"p2": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
+    contact_pads(component, n_strip, {"VGND": -HALF_CUT}, {"n2": N1_ROW[1]}, (N_PAD_BOTTOM, N_PAD_TOP))
+    contact_pads(component, p_strip, {"p2": P_ROW[0], "VPWR": P_CONTACT_Y - HALF_CUT - LI_COVER},
                  {"VPWR": template.ROW_HEIGHT}, (P_PAD_BOTTOM, P_PAD_TOP))
-    rails(component, C2RN_N.columns("VGND"), C2RN_P.columns("VPWR"), width)
+    rails(component, n_strip.columns("VGND"), p_strip.columns("VPWR"), width)
 
     # LINKS
     li1_row(component, contact(2), contact(6), N1_ROW)
     li1_row(component, contact(2), contact(6), P_ROW)
-    met1_strap(component, [contact(k) for k in C2RN_N.columns("nr")], N_STRAP_Y)
-    met1_strap(component, [contact(k) for k in C2RN_P.columns("x")], P_STRAP_Y)
+    met1_strap(component, [contact(k) for k in n_strip.columns("nr")], N_STRAP_Y)
+    met1_strap(component, [contact(k) for k in p_strip.columns("x")], P_STRAP_Y)
 
     # X ACROSS THE GAP
     x_column = contact(5)
@@ -539,19 +581,15 @@ def c2rn_1() -> gf.Component:
          x_column + HALF_CUT + M1_END, P_STRAP_Y + HALF_CUT + M1_SIDE)
 
     # RESET_B
-    # The npc around its contact reaches down to the kit's band and across to the B contacts'
-    # npc, so that the three merge.
-    r_line = gate(0)
+    # Its npc runs from the cell edge to the B contacts' npc, so that the two merge.
     r_pin_x = li1_track(0)
-    gate_contact(component, r_line, r_line, R_ROW_Y)
-    rect(component, "li1.drawing", r_pin_x - HALF_CUT, R_ROW_Y - HALF_CUT - LI_COVER, r_line + HALF_CUT,
-         R_ROW_Y + HALF_CUT + LI_COVER)     # as tall as the pad, which leaves no notch
-    li1_column(component, r_pin_x, *R_PIN)
-    rect(component, "npc.drawing", 0, NPC_BANDS[0][0], gate(1) - HALF_CUT - NPC_COVER,
-         R_ROW_Y + HALF_CUT + NPC_COVER)
-    rect(component, "li1.pin", r_pin_x - HALF_CUT, R_PIN[0], r_pin_x + HALF_CUT, R_PIN[1])
-    label(component, "li1.label", "RESET_B", r_pin_x, (R_PIN[0] + R_PIN[1]) / 2)
+    gate_contact(component, gate(0), R_CONTACT_X, B_ROW_Y)
+    li1_column(component, r_pin_x, *B_PIN)
+    rect(component, "npc.drawing", 0, B_ROW_Y - HALF_CUT - NPC_COVER, gate(1) - HALF_CUT - NPC_COVER,
+         B_ROW_Y + HALF_CUT + NPC_COVER)
+    rect(component, "li1.pin", r_pin_x - HALF_CUT, B_PIN[0], r_pin_x + HALF_CUT, B_PIN[1])
+    label(component, "li1.label", "RESET_B", r_pin_x, (B_PIN[0] + B_PIN[1]) / 2)
 
     lower_common(component, [1, 3], width, C2RN_Y_GATE)
-    upper_half(component, width, C2RN_Y_GATE, C2RN_UPPER)
+    upper_half(component, width, C2RN_Y_GATE, C2RN_UPPER, widths.output_p)
     return component

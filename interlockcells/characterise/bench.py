@@ -20,10 +20,39 @@ class BenchError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Versus:
+    """Figure names of a deck that runs one of our cells beside a kit cell."""
+
+    ours: str  # prefix of our cell's figures, e.g. c2
+    kit: str  # prefix of the kit cell's figures, e.g. maj3
+    feedback: str  # kit input that takes the kit cell's output
+    arcs: tuple[str, ...]  # edge and side input, e.g. a_rise_b1
+
+    def arc(self, arc: str) -> tuple[str, str, str]:
+        """Our delay, the kit's delay and their ratio for one arc."""
+        return f"{self.ours}_{arc}_ns", f"{self.kit}_{arc}_ns", f"{arc}_ratio"
+
+    @property
+    def figures(self) -> tuple[str, ...]:
+        delays = [name for arc in self.arcs for name in self.arc(arc)]
+        return (
+            *delays,
+            "delay_ratio",
+            f"{self.ours}_energy_fj",
+            f"{self.kit}_energy_fj",
+            "energy_ratio",
+            f"{self.ours}_leakage_pw",
+            f"{self.kit}_leakage_pw",
+            "leakage_ratio",
+        )
+
+
+@dataclass(frozen=True)
 class Bench:
     name: str
     cells: tuple[str, ...]
     figures: tuple[str, ...]
+    versus: Versus | None = None
 
     @property
     def deck(self) -> Path:
@@ -38,22 +67,14 @@ class Result:
     figures: dict[str, float]
 
 
-VERSUS_MAJ3 = Bench(
-    "versus_maj3",
-    ("c2_1", "sky130_fd_sc_hd__maj3_1"),
-    (
-        "c2_delay_ns",
-        "maj3_delay_ns",
-        "delay_ratio",
-        "c2_energy_fj",
-        "maj3_energy_fj",
-        "energy_ratio",
-        "c2_leakage_pw",
-        "maj3_leakage_pw",
-        "leakage_ratio",
-    ),
-)
-KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3,)}
+# BENCHES
+# Arcs follow the statetables of c2_1 and c2p_1. c2p_1 has no arc on the fall
+# of B, and o21a_1 takes A on B1 and B on A1.
+AGAINST_MAJ3 = Versus("c2", "maj3", "C", ("a_rise_b1", "a_fall_b0", "b_rise_a1", "b_fall_a0"))
+AGAINST_O21A = Versus("c2p", "o21a", "A2", ("a_rise_b1", "a_fall_b0", "a_fall_b1", "b_rise_a1"))
+VERSUS_MAJ3 = Bench("versus_maj3", ("c2_1", "sky130_fd_sc_hd__maj3_1"), AGAINST_MAJ3.figures, AGAINST_MAJ3)
+VERSUS_O21A = Bench("versus_o21a", ("c2p_1", "sky130_fd_sc_hd__o21a_1"), AGAINST_O21A.figures, AGAINST_O21A)
+KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3, VERSUS_O21A)}
 
 
 def point(name: str, vdd: float | None = None) -> Corner:
@@ -66,7 +87,15 @@ def run_folder(bench: Bench, where: Corner, runs: Path = RUNS) -> Path:
     return Path(runs) / bench.name / where.label
 
 
-def write_deck(bench: Bench, where: Corner, folder: Path, extracted: Path = EXTRACTED, deck: Path | None = None) -> Path:
+def write_deck(
+    bench: Bench,
+    where: Corner,
+    folder: Path,
+    extracted: Path = EXTRACTED,
+    deck: Path | None = None,
+    settings: dict[str, str] | None = None,
+) -> Path:
+    """A runnable copy of the deck in folder; settings replace the deck's own .param values."""
     source = Path(deck or bench.deck)
     try:
         lines = source.read_text().split("\n")
@@ -90,6 +119,7 @@ def write_deck(bench: Bench, where: Corner, folder: Path, extracted: Path = EXTR
             deck_header(where.process, where.temperature, spice_options()),
             *includes,
             *body,
+            *(f".param {name}={value}" for name, value in (settings or {}).items()),
             f".param vdd={where.vdd:g}",
             ".end",
             "",
@@ -138,9 +168,11 @@ def read_figures(output: str, deck_name: str, figures: tuple[str, ...], errors: 
     return result
 
 
-def run(bench: Bench, where: Corner, runs: Path = RUNS, extracted: Path = EXTRACTED) -> Result:
+def run(
+    bench: Bench, where: Corner, runs: Path = RUNS, extracted: Path = EXTRACTED, settings: dict[str, str] | None = None
+) -> Result:
     folder = run_folder(bench, where, runs)
-    deck = write_deck(bench, where, folder, extracted)
+    deck = write_deck(bench, where, folder, extracted, settings=settings)
     output, errors = simulate(deck)
     return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
 
