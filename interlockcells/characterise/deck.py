@@ -193,22 +193,29 @@ def leakage_probes(function: Function) -> str:
     return " ".join(["i(vpwr)", "i(vpb)", f"v({output})"] + [storage_probe(name) for name, _ in function.storage])
 
 
-def share_deck(share: Share) -> str:
-    function, corner = share.function, share.corner
-    vdd = corner.vdd
-    output = function.output.lower()
+def fixture(function: Function, corner: Corner, netlist: Path, options: str, title: str, state: int,
+            load: float) -> list[str]:
+    """Title, models, supplies, a source for each input at its level parameter, the cell and its load (F)."""
     lines = [
-        f"* {function.cell} {corner.label} {share.name}",
-        deck_header(corner.process, corner.temperature, share.options),
-        f'.include "{Path(share.netlist).resolve()}"',
-        f".param vdd={vdd:g} state=0 " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
+        title,
+        deck_header(corner.process, corner.temperature, options),
+        f'.include "{Path(netlist).resolve()}"',
+        f".param vdd={corner.vdd:g} state={state} " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
         "VPWR vpwr 0 {vdd}",
         "VPB vpb 0 {vdd}",
     ]
     for pin in function.inputs:
         level = f"{{level_{pin.lower()}*vdd}}"
         lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
-    lines += [instance(function, share.netlist), f"Cload {output} 0 {QUIET_LOAD * 1e-12:.6e}"]
+    return lines + [instance(function, netlist), f"Cload {function.output.lower()} 0 {load:.6e}"]
+
+
+def share_deck(share: Share) -> str:
+    function, corner = share.function, share.corner
+    vdd = corner.vdd
+    output = function.output.lower()
+    lines = fixture(function, corner, share.netlist, share.options, f"* {function.cell} {corner.label} {share.name}", 0,
+                    QUIET_LOAD * 1e-12)
 
     # The nodeset picks the stored state of a leakage operating point. Every transient
     # starts from a vector that forces the state, where it is only a first guess.

@@ -16,7 +16,7 @@ import numpy as np
 
 from interlockcells.characterise import deck, measure, ngspice
 from interlockcells.characterise.bench import point as corner_point
-from interlockcells.characterise.corners import ROOT, Corner, deck_header, spice_options
+from interlockcells.characterise.corners import ROOT, Corner, spice_options
 from interlockcells.characterise.function import FUNCTIONS, Edge, Function
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -355,18 +355,8 @@ def write_deck(job: Job, options: str) -> str:
     start, route = walk(function)
     output = function.output.lower()
     phase = point.phase
-    lines = [
-        f"* {function.cell} {job.widths.label} {corner.label}: core widths",
-        deck_header(corner.process, corner.temperature, options),
-        f'.include "{Path(job.netlist).resolve()}"',
-        f".param vdd={corner.vdd:g} state={start[1]} " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
-        "VPWR vpwr 0 {vdd}",
-        "VPB vpb 0 {vdd}",
-    ]
-    for pin in function.inputs:
-        level = f"{{level_{pin.lower()}*vdd}}"
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
-    lines += [deck.instance(function, job.netlist), f"Cload {output} 0 {LOAD:.6e}"]
+    lines = deck.fixture(function, corner, job.netlist, options,
+                         f"* {function.cell} {job.widths.label} {corner.label}: core widths", start[1], LOAD)
     lines.append(f".nodeset v({output})={{state*vdd}} {deck.storage_probe(STORAGE)}={{(1-state)*vdd}}")
 
     # TRANSIENT
