@@ -10,6 +10,7 @@ from interlockcells.numbers import finite
 
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
+SCHEMATICS = ROOT / "cells"
 RUNS = ROOT / "build" / "bench"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -75,6 +76,8 @@ AGAINST_O21A = Versus("c2p", "o21a", "A2", ("a_rise_b1", "a_fall_b0", "a_fall_b1
 VERSUS_MAJ3 = Bench("versus_maj3", ("c2_1", "sky130_fd_sc_hd__maj3_1"), AGAINST_MAJ3.figures, AGAINST_MAJ3)
 VERSUS_O21A = Bench("versus_o21a", ("c2p_1", "sky130_fd_sc_hd__o21a_1"), AGAINST_O21A.figures, AGAINST_O21A)
 KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3, VERSUS_O21A)}
+MUTEX_RACE = Bench("mutex_race", ("mutex2_1",), ("overlap_pct", "glitch_pct", "balance_s", "bisection_steps"))
+RUNNABLE = {**KNOWN, MUTEX_RACE.name: MUTEX_RACE}
 
 
 def point(name: str, vdd: float | None = None) -> Corner:
@@ -83,8 +86,8 @@ def point(name: str, vdd: float | None = None) -> Corner:
     return base if vdd is None else dataclasses.replace(base, vdd=vdd)
 
 
-def run_folder(bench: Bench, where: Corner, runs: Path = RUNS) -> Path:
-    return Path(runs) / bench.name / where.label
+def run_folder(bench: Bench, where: Corner, runs: Path = RUNS, schematic: bool = False) -> Path:
+    return Path(runs) / bench.name / (f"{where.label}_schematic" if schematic else where.label)
 
 
 def write_deck(
@@ -94,8 +97,13 @@ def write_deck(
     extracted: Path = EXTRACTED,
     deck: Path | None = None,
     settings: dict[str, str] | None = None,
+    schematic: bool = False,
 ) -> Path:
-    """A runnable copy of the deck in folder; settings replace the deck's own .param values."""
+    """A runnable copy of the deck in folder; settings replace the deck's own .param values.
+
+    With schematic, the cells come from their hand-written CDL instead of the
+    extracted netlists, for a cell whose layout does not exist yet.
+    """
     source = Path(deck or bench.deck)
     try:
         lines = source.read_text().split("\n")
@@ -106,9 +114,14 @@ def write_deck(
 
     includes = []
     for cell in bench.cells:
-        netlist = Path(extracted) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise BenchError(f"{source.name}: no extracted netlist {netlist}; run signoff extract first")
+        if schematic:
+            netlist = SCHEMATICS / f"{cell}.cdl"
+            if not netlist.is_file():
+                raise BenchError(f"{source.name}: no schematic {netlist}")
+        else:
+            netlist = Path(extracted) / f"{cell}.spice"
+            if not netlist.is_file():
+                raise BenchError(f"{source.name}: no extracted netlist {netlist}; run signoff extract first")
         includes.append(f'.include "{netlist}"')
 
     # The last .param wins in ngspice, so the supply goes after the body.
@@ -169,10 +182,15 @@ def read_figures(output: str, deck_name: str, figures: tuple[str, ...], errors: 
 
 
 def run(
-    bench: Bench, where: Corner, runs: Path = RUNS, extracted: Path = EXTRACTED, settings: dict[str, str] | None = None
+    bench: Bench,
+    where: Corner,
+    runs: Path = RUNS,
+    extracted: Path = EXTRACTED,
+    settings: dict[str, str] | None = None,
+    schematic: bool = False,
 ) -> Result:
-    folder = run_folder(bench, where, runs)
-    deck = write_deck(bench, where, folder, extracted, settings=settings)
+    folder = run_folder(bench, where, runs, schematic)
+    deck = write_deck(bench, where, folder, extracted, settings=settings, schematic=schematic)
     output, errors = simulate(deck)
     return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
 
@@ -191,12 +209,13 @@ def read_run(bench: Bench, where: Corner, runs: Path = RUNS) -> Result:
 
 def main() -> None:
     parser = argparse.ArgumentParser(description="Run a bench deck outside signoff and print its figures.")
-    parser.add_argument("bench", choices=sorted(KNOWN))
+    parser.add_argument("bench", choices=sorted(RUNNABLE))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, help="supply in V, instead of the corner's")
+    parser.add_argument("--schematic", action="store_true", help="run on cells/<cell>.cdl, not the extracted netlist")
     arguments = parser.parse_args()
 
-    result = run(KNOWN[arguments.bench], point(arguments.corner, arguments.vdd))
+    result = run(RUNNABLE[arguments.bench], point(arguments.corner, arguments.vdd), schematic=arguments.schematic)
     print(f"{result.bench} at {result.label}: {result.deck.relative_to(ROOT)}")
     for name, value in result.figures.items():
         print(f"  {name} = {value:.6g}")
