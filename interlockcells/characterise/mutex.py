@@ -114,6 +114,7 @@ def sizing_deck(text: str, where: Corner, chosen: list[Copy]) -> str:
             f"x_{name} g1_{name} g2_{name} s_{name} s_{name} 0 0 s_{name} s_{name} m_{name}",
             f"vtie_{name} x_{name}.o1 x_{name}.o2 dc 0 ac 1",
         ]
+    vdd_of = {copy.tag: copy.vdd for copy in chosen}
     control = [".control", "set num_threads=1", "op"]
     for copy in chosen:
         name = copy.tag
@@ -126,33 +127,27 @@ def sizing_deck(text: str, where: Corner, chosen: list[Copy]) -> str:
         ]
 
     # DIFFERENTIAL CONDUCTANCE
+    # Only the filtered copies: a bypassed copy differs from them in its grant stages alone.
+    latches = [copy.tag for copy in chosen if not copy.bypass]
     for sign, label in ((1, "up"), (-1, "down")):
-        for copy in chosen:
-            if not copy.bypass:
-                control.append(f"alter vtie_{copy.tag} dc = {sign * STEP * copy.vdd:g}")
+        control += [f"alter vtie_{name} dc = {sign * STEP * vdd_of[name]:g}" for name in latches]
         control.append("op")
-        for copy in chosen:
-            if not copy.bypass:
-                control.append(f"let i_{label}_{copy.tag} = i(vtie_{copy.tag})")
-    for copy in chosen:
-        if not copy.bypass:
-            name = copy.tag
-            control += [
-                f"let conductance_{name} = 2*(op2.i_up_{name} - op3.i_down_{name})/{2 * STEP * copy.vdd:g}",
-                f"print conductance_{name}",
-            ]
+        control += [f"let i_{label}_{name} = i(vtie_{name})" for name in latches]
+    for name in latches:
+        control += [
+            f"let conductance_{name} = 2*(op2.i_up_{name} - op3.i_down_{name})/{2 * STEP * vdd_of[name]:g}",
+            f"print conductance_{name}",
+        ]
 
     # NODE CAPACITANCE
-    control += [f"alter vtie_{copy.tag} dc = 0" for copy in chosen if not copy.bypass]
+    control += [f"alter vtie_{name} dc = 0" for name in latches]
     control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    for copy in chosen:
-        if not copy.bypass:
-            name = copy.tag
-            control += [
-                f"let capacitance_{name} = -2*imag(i(vtie_{name}))/{2 * math.pi * FREQUENCY:g}",
-                f"let ac_conductance_{name} = 2*real(i(vtie_{name}))",
-                f"print capacitance_{name} ac_conductance_{name}",
-            ]
+    for name in latches:
+        control += [
+            f"let capacitance_{name} = -2*imag(i(vtie_{name}))/{2 * math.pi * FREQUENCY:g}",
+            f"let ac_conductance_{name} = 2*real(i(vtie_{name}))",
+            f"print capacitance_{name} ac_conductance_{name}",
+        ]
     control += [".endc", ".end", ""]
     return "\n".join(body + control)
 
