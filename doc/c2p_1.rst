@@ -74,7 +74,7 @@ Circuit and sizing
    * - XNA
      - series from ``x`` to n1, gate A
      - nfet_01v8
-     - 0.42
+     - 0.55
      - 0.15
    * - XNB, XNY
      - parallel from n1 to VGND, gates B and Y

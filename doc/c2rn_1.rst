@@ -129,8 +129,8 @@ Circuit and sizing
 
 The reset devices win against nothing. While RESET_B is low, XNR is off and
 no path from ``x`` to VGND exists, so XPR pulls ``x`` high without a
-contest, whatever A, B and Y are. XPR can therefore take the family's
-smallest width. While RESET_B is high, XPR is off and XNR is one more device
+contest, whatever A, B and Y are. XPR needs no strength of its own and
+takes the pfet strip's width. While RESET_B is high, XPR is off and XNR is one more device
 in series with every pull-down path. Neither network ever fights the other,
 so the cell is not ratioed, as c2_1 is not.
 
