@@ -3,7 +3,7 @@ mutex2_1 race, offset of R2 after R1 bisected to the balance point
 .param cload = 5f
 .param tramp = {vdd < 1 ? 5n : 50p}
 .param tstart = {4*tramp}
-.param tspan = {6n*(1 + exp((1.19 - vdd)/0.06))}
+.param tspan = {18n*(1 + exp((1.19 - vdd)/0.06))}
 .csparam supply = {vdd}
 .csparam tramp = {tramp}
 .csparam tstart = {tstart}
@@ -11,9 +11,9 @@ mutex2_1 race, offset of R2 after R1 bisected to the balance point
 .csparam bracket = {tspan/100}
 
 * tspan follows the sub-threshold slope like the versus benches' phase. It is
-* 6 ns from 1.6 V up, where the resolution time constant is 50 to 150 ps, and
-* 3.1 ms at 0.4 V, where it is about 110 us, so a race from the last offset of
-* the bisection still resolves within it.
+* 18 ns from 1.6 V up, where the resolution time constant is 50 to 150 ps, and
+* 9.4 ms at 0.4 V, where it is about 180 us at tt, so a race from the last
+* offset of the bisection still resolves within it.
 
 * SUPPLY
 vpwr vpwr 0 {vdd}
@@ -38,12 +38,14 @@ cg2 g2 0 {cload}
 set num_threads=1
 
 * BISECTION SETTINGS
-* An offset of a hundredth of the span (60 ps from 1.6 V up, 31 us at 0.4 V)
+* An offset of a hundredth of the span (180 ps from 1.6 V up, 94 us at 0.4 V)
 * gives the earlier request a clear win. At 0.4 V an offset of one ramp (5 ns)
 * does not, because the solver's own error over the slow fall of o1 and o2
 * outweighs it.
 * The last ten races lie within 1e-14 s of the balance point and are the
-* ones that go metastable.
+* ones that go metastable. The bracket is lopsided, three parts early to four
+* late, so that no midpoint lands on an offset of exactly zero: the layout's
+* halves are one drawing turned, and at zero a race may never resolve.
 let grant_level = 0.9*supply
 let half = 0.5*supply
 let resolution = 1e-17
@@ -54,7 +56,7 @@ let winners = vector(most)
 let resolved = vector(most)
 let overlaps = vector(most)
 let glitches = vector(most)
-let low = -bracket
+let low = -0.75*bracket
 let high = bracket
 let count = 0
 let good = 1

@@ -53,7 +53,7 @@ def figures(run: tuple[str, str]) -> dict[str, float]:
 def test_bisection_finds_the_flip(standin):
     found = figures(standin["first_lower"])
     assert abs(found["balance_s"] - FLIP) <= RESOLUTION
-    assert found["bisection_steps"] == math.ceil(math.log2(2 * TRAMP / RESOLUTION))
+    assert found["bisection_steps"] == math.ceil(math.log2(1.75 * TRAMP / RESOLUTION))
 
 
 def test_judged_races_hold_both_winners(standin):
@@ -114,10 +114,14 @@ def test_schematic_option(tmp_path):
     assert bench.run_folder(bench.MUTEX_RACE, bench.point("tt", 0.4), schematic=True).name == "tt_025C_0v40_schematic"
 
 
-def test_versus_benches_keep_the_extracted_netlists(tmp_path):
-    deck = bench.write_deck(bench.VERSUS_MAJ3, bench.point("tt"), tmp_path)
-    assert f'.include "{bench.EXTRACTED / "c2_1.spice"}"' in deck.read_text()
-    assert "mutex_race" not in bench.KNOWN
+def test_race_runs_on_the_extracted_netlist(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "mutex2_1.spice").write_text(".subckt mutex2_1 G1 G2 R1 R2 VGND VNB VPB VPWR\n.ends\n")
+    deck = bench.write_deck(bench.MUTEX_RACE, bench.point("tt"), tmp_path / "run", extracted)
+    assert f'.include "{extracted / "mutex2_1.spice"}"' in deck.read_text()
+    with pytest.raises(bench.BenchError, match="no extracted netlist"):
+        bench.write_deck(bench.MUTEX_RACE, bench.point("tt"), tmp_path / "bare", tmp_path / "nowhere")
 
 
 def test_race_is_bounded():
@@ -132,3 +136,8 @@ def test_bypass_variant():
     sources = {line.split()[0]: line.split()[3] for line in bypassed.split("\n") if line.startswith("X")}
     assert [sources[name] for name in mutex.FILTER_PFETS] == ["VPWR", "VPWR"]
     assert mutex.widths_of(bypassed) == {**mutex.widths_of(text), "XNF1": 0.65, "XNF2": 0.65}
+
+
+def test_drawn_time_constant_needs_the_extracted_netlist(tmp_path):
+    with pytest.raises(mutex.MutexError, match="no extracted netlist"):
+        mutex.run_drawn("tt", tmp_path, tmp_path / "mutex2_1.spice")

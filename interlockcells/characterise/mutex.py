@@ -11,6 +11,7 @@ from interlockcells.characterise.corners import ROOT, Corner, deck_header, spice
 
 CELL = "mutex2_1"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
+EXTRACTED = bench.EXTRACTED / f"{CELL}.spice"
 RUNS = ROOT / "build" / "mutex"
 
 # FILTER DEVICES
@@ -84,14 +85,15 @@ def widths_of(text: str) -> dict[str, float]:
 
 # SIZING DECK
 
-def tag(vdd: float, width: float, bypass: bool) -> str:
-    return f"v{vdd:.2f}_{'bypass' if bypass else 'filter'}_w{width:.2f}".replace(".", "p")
+def tag(vdd: float, width: float | None, bypass: bool) -> str:
+    size = "drawn" if width is None else f"w{width:.2f}"
+    return f"v{vdd:.2f}_{'bypass' if bypass else 'filter'}_{size}".replace(".", "p")
 
 
 @dataclass(frozen=True)
 class Copy:
     vdd: float
-    width: float
+    width: float | None  # um, filter nfet; None keeps the netlist's own
     bypass: bool
 
     @property
@@ -163,11 +165,22 @@ class Level:
 
 def run_sizing(corner_name: str, widths: tuple[float, ...] = WIDTHS, runs: Path = RUNS, schematic: Path = SCHEMATIC) -> list[Level]:
     where = bench.point(corner_name)
-    chosen = copies(where.vdd, widths)
-    folder = Path(runs) / "filter" / where.label
+    return run_copies(where, copies(where.vdd, widths), Path(runs) / "filter" / where.label, schematic)
+
+
+def run_drawn(corner_name: str, runs: Path = RUNS, netlist: Path = EXTRACTED) -> list[Level]:
+    """The extracted cell as drawn, at the corner's supply and at 0.4 V: its grant level and tau."""
+    where = bench.point(corner_name)
+    if not Path(netlist).is_file():
+        raise MutexError(f"no extracted netlist {netlist}; run signoff extract first")
+    chosen = [Copy(supply, None, False) for supply in (where.vdd, LOW_SUPPLY)]
+    return run_copies(where, chosen, Path(runs) / "drawn" / where.label, netlist)
+
+
+def run_copies(where: Corner, chosen: list[Copy], folder: Path, netlist: Path) -> list[Level]:
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "mutex_filter.sp"
-    deck.write_text(sizing_deck(Path(schematic).read_text(), where, chosen))
+    deck.write_text(sizing_deck(Path(netlist).read_text(), where, chosen))
     output, errors = bench.simulate(deck)
     names = []
     for copy in chosen:
@@ -204,6 +217,13 @@ def sizing_table(levels: list[Level]) -> str:
     return "\n".join(rows)
 
 
+def drawn_table(levels: list[Level]) -> str:
+    rows = ["point            grant %   metastable V   tau (s)"]
+    for level in levels:
+        rows.append(f"{level.where} {level.copy.vdd:.2f} V{level.grant_pct:>13.3f}{level.metastable:>15.4f}{level.tau:>10.3g}")
+    return "\n".join(rows)
+
+
 # RESOLUTION TIME FROM THE RACE
 
 RACE_LINE = re.compile(r"^race\s+(\d+)\s+distance\s+(\S+)\s+winner\s+(\d)\s+resolved\s+(\S+)", re.M)
@@ -230,10 +250,11 @@ def race_tau(output: str, window: tuple[float, float]) -> float:
 def main() -> None:
     parser = argparse.ArgumentParser(description="Grant level of mutex2_1 at its metastable point against the filter nfet width.")
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--drawn", action="store_true", help="the extracted cell as drawn, not the widths on the schematic")
     arguments = parser.parse_args()
 
     for name in arguments.corner or CORNERS:
-        print(sizing_table(run_sizing(name)))
+        print(drawn_table(run_drawn(name)) if arguments.drawn else sizing_table(run_sizing(name)))
 
 
 if __name__ == "__main__":
