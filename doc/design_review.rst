@@ -75,10 +75,12 @@ Findings
        and judges the last, metastable runs, each covering 3 ms at 0.4 V. The
        cut and floating fault is caught by logic and the bypass fault by the
        exclusion row. The filter is sized against sub-threshold leakage.
-     - Pending. ``interlockcells:spec:mutex2_1_exclusive``,
-       ``interlockcells:spec:mutex2_1_glitch`` and their 0.4 V rows,
-       ``library:fault:mutex2_1_cut_design`` and
-       ``library:fault:mutex2_1_bypass``.
+     - ``benches/mutex_race.sp`` as ``[[bench]] mutex_race`` on the
+       extracted cell, whose races span 9.4 ms at 0.4 V because the drawn
+       latch resolves with a time constant of 172 us at tt (mutex2_1 design
+       note). The faults ``mutex2_1_cut_design`` (logic) and
+       ``mutex2_1_bypass`` (``spec:mutex2_1_exclusive``) are ``[[fault]]``
+       entries.
    * - 5
      - ngspice's default gmin of 1e-12 S makes an off nfet of W = 0.42 um read
        0.42 pA at 0.4 V, against 0.016 pA at 1e-16 S. Every hold drift,
@@ -143,7 +145,9 @@ plan and the work items. This table gives what covers each now.
    * - 9
      - With its filter sources on VPWR, mutex2_1's bypass fault may stay
        under the 10% overlap limit.
-     - Pending with mutex2_1 (``library:fault:mutex2_1_bypass``).
+     - The race on the extracted, bypassed layout gives 15.8 to 22.8%
+       overlap at the four points, so the ``mutex2_1_bypass`` fault is
+       caught by the exclusion row (mutex2_1 design note, Race bench).
    * - 10
      - The input edge into a hold kicks c2_1's ``x`` by 7 to 10.5% of 0.4 V
        for about a microsecond, so the drift window starts 20 us after it.
