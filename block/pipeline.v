@@ -1,25 +1,38 @@
-// Three-stage four-phase bundled-data pipeline of four byte lanes, built from c2_1, c2p_1, c2rn_1 and kit cells.
+// Two-channel merge in front of a three-stage four-phase bundled-data pipeline of four byte lanes.
 
 module pipeline (
     input         RESET_B,
-    input         RIN,
-    output        AIN,
-    input  [31:0] DIN,
+    input         RIN_A,
+    output        AIN_A,
+    input  [31:0] DIN_A,
+    input         RIN_B,
+    output        AIN_B,
+    input  [31:0] DIN_B,
     output        ROUT,
     input         AOUT,
     output [31:0] DOUT
 );
-    wire [3:0] lane_ack;
-    wire [3:0] lane_request;
+    wire        request;
+    wire        taken;
+    wire [31:0] data;
+    wire [3:0]  lane_ack;
+    wire [3:0]  lane_request;
+
+    // MERGE
+    merge merge (
+        .request_a(RIN_A), .ack_a(AIN_A), .data_a(DIN_A),
+        .request_b(RIN_B), .ack_b(AIN_B), .data_b(DIN_B),
+        .request(request), .taken(taken), .data(data)
+    );
 
     genvar lane;
     generate
         for (lane = 0; lane < 4; lane = lane + 1) begin : lanes
             byte_lane byte_lane (
                 .reset_b(RESET_B),
-                .request_in(RIN),
+                .request_in(request),
                 .ack_in(lane_ack[lane]),
-                .data_in(DIN[8 * lane +: 8]),
+                .data_in(data[8 * lane +: 8]),
                 .request_out(lane_request[lane]),
                 .ack_out(AOUT),
                 .data_out(DOUT[8 * lane +: 8])
@@ -28,10 +41,60 @@ module pipeline (
     endgenerate
 
     // ACKNOWLEDGE JOIN
-    join4 ack_join (.in(lane_ack), .out(AIN));
+    join4 ack_join (.in(lane_ack), .out(taken));
 
     // REQUEST JOIN
     join4 request_join (.in(lane_request), .out(ROUT));
+endmodule
+
+// Two-channel merge: a mutex picks the channel, whose request, data and acknowledge pass.
+module merge (
+    input         request_a,
+    output        ack_a,
+    input  [31:0] data_a,
+    input         request_b,
+    output        ack_b,
+    input  [31:0] data_b,
+    output        request,
+    input         taken,
+    output [31:0] data
+);
+    wire claim_a, claim_b;
+    wire grant_a, grant_b;
+    wire granted_a, granted_b;
+
+    // ARBITRATION
+    // A claim stays up after its request falls until the lanes have returned taken to 0, so the
+    // grant cannot pass to the other channel while the first stages still hold the token.
+    sky130_fd_sc_hd__a21o_1 hold_a (.A1(grant_a), .A2(taken), .B1(request_a), .X(claim_a));
+    sky130_fd_sc_hd__a21o_1 hold_b (.A1(grant_b), .A2(taken), .B1(request_b), .X(claim_b));
+    mutex2_1 mutex (.R1(claim_a), .R2(claim_b), .G1(grant_a), .G2(grant_b));
+
+    // The grants drive 34 loads each, too many for the mutex's filter stage.
+    sky130_fd_sc_hd__buf_4 grant_buffer_a (.A(grant_a), .X(granted_a));
+    sky130_fd_sc_hd__buf_4 grant_buffer_b (.A(grant_b), .X(granted_b));
+
+    // REQUEST
+    sky130_fd_sc_hd__a22o_1 request_select (
+        .A1(granted_a), .A2(request_a), .B1(granted_b), .B2(request_b), .X(request)
+    );
+
+    // ACKNOWLEDGE
+    // Each acknowledge falls only after its own buffered grant has fallen, so a channel that
+    // requests again at once finds its grant low. While the other channel holds the grant, the
+    // C-element holds its 0 through every edge of taken.
+    c2_1 acknowledge_a (.A(granted_a), .B(taken), .Y(ack_a));
+    c2_1 acknowledge_b (.A(granted_b), .B(taken), .Y(ack_b));
+
+    // DATA
+    genvar index;
+    generate
+        for (index = 0; index < 32; index = index + 1) begin : bits
+            sky130_fd_sc_hd__a22o_1 steer (
+                .A1(granted_a), .A2(data_a[index]), .B1(granted_b), .B2(data_b[index]), .X(data[index])
+            );
+        end
+    endgenerate
 endmodule
 
 // Four-way join: a tree of C-elements.
@@ -99,7 +162,7 @@ module stage (
     // A request is admitted only once the matched delay has drained. Done then rises with delay[3]
     // low, so launch cannot raise the next request before a full matched delay. Reset clears done
     // in the controller itself, and with it launch, the next stage's admit and the matched delay;
-    // the environment holds RIN and AOUT low meanwhile.
+    // the environment holds RIN_A, RIN_B and AOUT low meanwhile.
     sky130_fd_sc_hd__inv_1 drained (.A(delay[3]), .Y(delay_empty));
     sky130_fd_sc_hd__inv_1 next_invert (.A(next_done), .Y(next_empty));
     c2p_1 admit (.A(request_in), .B(delay_empty), .Y(admitted));

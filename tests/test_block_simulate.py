@@ -16,19 +16,24 @@ def routed() -> Path:
     return NETLIST
 
 
-def planted(cases: Path, tmp_path: Path, name: str) -> Path:
-    """Copy of the routed netlist with one deliberate bug patched in."""
+def patched(source: Path, cases: Path, tmp_path: Path, name: str) -> Path:
+    """Copy of a netlist with one deliberate bug patched in."""
     assert shutil.which("patch"), "patch is not on PATH"
-    netlist = tmp_path / "6_final.v"
-    shutil.copy(routed(), netlist)
+    netlist = tmp_path / source.name
+    shutil.copy(source, netlist)
     done = subprocess.run(
         ["patch", "--batch", "--forward", "--no-backup-if-mismatch", "-p1", "-d", str(tmp_path),
          "-i", str(cases / "block_sim" / name)],
         capture_output=True, text=True,
     )
     assert done.returncode == 0, done.stdout + done.stderr
-    assert netlist.read_text() != routed().read_text()
+    assert netlist.read_text() != source.read_text()
     return netlist
+
+
+def planted(cases: Path, tmp_path: Path, name: str) -> Path:
+    """Copy of the routed netlist with one deliberate bug patched in."""
+    return patched(routed(), cases, tmp_path, name)
 
 
 # ROUTED BLOCK
@@ -48,9 +53,35 @@ def test_pre_route_netlist_passes(tmp_path):
     verdict = simulate(ROOT / "block" / "pipeline.v", tmp_path)
     assert verdict.passed, verdict.line
 
+    # Both channels send half the tokens, and each must have waited on the other.
+    served = re.search(r"^channels a=(\d+) b=(\d+) overlaps a=(\d+) b=(\d+) contended=(\d+) most passed over=(\d+)$",
+                       (tmp_path / "run.log").read_text(), re.M)
+    assert served, "no channels line in the run log"
+    a, b, overlaps_a, overlaps_b, contended, passed = map(int, served.groups())
+    assert (a, b) == (runner.TOKENS // 2, runner.TOKENS // 2)
+    assert min(overlaps_a, overlaps_b, contended) > 0
+    assert passed == 1
+
 
 def test_pre_route_netlist_fails_without_reset(tmp_path):
     assert not simulate(ROOT / "block" / "pipeline.v", tmp_path, reset=False).passed
+
+
+# MERGE
+@pytest.mark.parametrize("patch, reason", [
+    ("merge_hold_cut.patch", r"out of order: token \d+ of channel B arrived in place of token \d+ of channel B"),
+    ("merge_acknowledge_crossed.patch", r"ROUT rose for token 0, but only 0 tokens were acknowledged"),
+    ("merge_steer_crossed.patch", r"out of order: token 0 of channel B arrived in place of token 0 of channel A"),
+])
+def test_planted_merge_bug_fails(cases, tmp_path, patch, reason):
+    verdict = simulate(patched(ROOT / "block" / "pipeline.v", cases, tmp_path, patch), tmp_path / "work")
+    assert not verdict.passed
+    assert re.match(reason, verdict.reason), verdict.line
+
+
+def test_single_token_fails(tmp_path):
+    with pytest.raises(SimulationError, match="at least 1 for each channel"):
+        simulate(ROOT / "block" / "pipeline.v", tmp_path, tokens=1)
 
 
 # STALLED CONSUMER
@@ -82,7 +113,7 @@ def test_stall_run_without_room_fails(tmp_path, held, tokens):
 @pytest.mark.parametrize("patch, reason", [
     ("dout_bits_swapped.patch", r"wrong token|out of order"),
     ("delay_chain_open.patch", r"x on |stall"),
-    ("ack_join_tied_low.patch", r"stall: AIN=0, not 1"),
+    ("ack_join_tied_low.patch", r"ROUT rose for token 0, but only 0 tokens were acknowledged"),
 ])
 def test_planted_bug_fails(cases, tmp_path, patch, reason):
     verdict = simulate(planted(cases, tmp_path, patch), tmp_path / "work")
@@ -93,7 +124,7 @@ def test_planted_bug_fails(cases, tmp_path, patch, reason):
 @pytest.mark.parametrize("patch, reason", [
     ("dout_bits_swapped.patch", r"wrong token|out of order"),
     ("delay_chain_open.patch", r"x on |stall"),
-    ("ack_join_tied_low.patch", r"held count 0 "),
+    ("ack_join_tied_low.patch", r"ROUT rose for token 0, but only 0 tokens were acknowledged"),
     ("delay_crossed_lanes.patch", rf"held count {HELD - 1} while the consumer stalled at token 0, want {HELD}"),
 ])
 def test_planted_bug_fails_with_stalled_consumer(cases, tmp_path, patch, reason):
@@ -291,7 +322,8 @@ def test_compile_error_fails(tmp_path):
 def test_compile_warning_fails(tmp_path):
     netlist = tmp_path / "narrow.v"
     text = (ROOT / "block" / "pipeline.v").read_text()
-    netlist.write_text(text.replace(".data_in(DIN[8 * lane +: 8])", ".data_in(DIN[8 * lane +: 4])"))
+    assert ".data_in(data[8 * lane +: 8])" in text
+    netlist.write_text(text.replace(".data_in(data[8 * lane +: 8])", ".data_in(data[8 * lane +: 4])"))
     with pytest.raises(SimulationError, match="iverilog warned"):
         simulate(netlist, tmp_path / "work")
 
@@ -300,7 +332,7 @@ def test_compile_warning_fails(tmp_path):
     ("{kit}/sky130_fd_sc_hd.v:9: warning: Timing checks are not supported.", True, True),
     ("{kit}/sky130_fd_sc_hd.v:9: warning: Choosing typ expression.", True, True),
     ("{cells}/c2rn_1.v:45: warning: Timing checks are not supported.", True, True),
-    ("{cells}/c2rn_1.v:45: warning: Timing checks are not supported.", False, False),
+    ("{cells}/c2rn_1.v:45: warning: Timing checks are not supported.", False, True),
     ("{kit}/sky130_fd_sc_hd.v:9: warning: Timing checks are not supported.", False, False),
     ("{cells}/c2rn_1.v:45: warning: Choosing typ expression.", True, False),
     ("{cells}/c2rn_1.v:12: warning: Port 3 (Y) of c2rn_1 expects 1 bits, got 2.", True, False),
@@ -327,7 +359,7 @@ def test_vvp_crash_fails(tmp_path, monkeypatch):
 # COMMAND LINE
 @pytest.mark.parametrize("options, status, verdict", [
     ([], 0, "PASS tokens=64 (as expected)"),
-    (["--no-reset"], 0, "FAIL x on AIN=x ROUT=x before the first token (as expected)"),
+    (["--no-reset"], 0, "FAIL x on AIN_A=x AIN_B=x ROUT=x before the first token (as expected)"),
     (["--expect", "fail"], 1, "PASS tokens=64 (FAIL expected)"),
     (["--stall"], 0, f"PASS tokens=64 held={HELD} (as expected)"),
 ])

@@ -26,12 +26,15 @@ TOKENS = 64
 # Tokens held while the consumer stalls, in stages 1 and 3. A semi-decoupled controller holds 3.
 HELD = 2
 
-# The kit's functional models carry no delays, and UNIT_DELAY gives its flip-flops one.
-FUNCTIONAL = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+# The kit's functional models carry no delays, and UNIT_DELAY gives its flip-flops one. Our cells
+# keep their specify delays even then, because at zero delay the grant of the merge would reach
+# the first latches' GATE and D in the same time step, and the simulator's event order would
+# decide which comes first.
+FUNCTIONAL = ("-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 TIMING = ("-gspecify", "-ginterconnect", "-DUNIT_DELAY=#1")
 
-# Icarus has no timing checks, so the latches' setup, hold and width limits, and c2rn_1's RESET_B
-# width, go unchecked in a timed run.
+# Icarus has no timing checks, so the latches' setup, hold and width limits go unchecked in a
+# timed run, and c2rn_1's RESET_B width in every run.
 KIT_WARNING = re.compile(r"warning: (Timing checks are not supported|Choosing typ expression)")
 MODEL_WARNING = re.compile(r"warning: Timing checks are not supported")
 SDF_WARNING = re.compile(r"SDF WARNING: \S+: TIMINGCHECK not supported\.")
@@ -54,11 +57,9 @@ write_sdf -divider . -include_typ -digits 4 {{{sdf}}}
 
 
 def expected_warning(line: str, kit_folder: str, timed: bool) -> bool:
-    """A warning of a timed run about the timing checks that Icarus leaves out."""
-    if not timed:
-        return False
+    """A warning about the timing checks that Icarus leaves out, of our models or, timed, the kit's."""
     if line.startswith(kit_folder):
-        return bool(KIT_WARNING.search(line))
+        return timed and bool(KIT_WARNING.search(line))
     return line.startswith(str(CELL_MODELS)) and bool(MODEL_WARNING.search(line))
 
 
@@ -188,13 +189,13 @@ def simulate(netlist: Path, work: Path, reset: bool = True, tokens: int = TOKENS
              held: int | None = None) -> Verdict:
     """Compile the testbench around a netlist with iverilog, then run it with vvp in `work`.
 
-    Without an SDF the kit's functional models are used and every cell has zero delay.
-    With one, the kit's timing models take its routed delays. With `held` the consumer
-    stalls at the first token and at the middle one, and the block must take exactly
-    `held` tokens each time, before it answers after random waits.
+    Without an SDF the kit's functional models are used, with zero delay, and our cells keep
+    the delays of their specify blocks. With one, the kit's timing models take its routed
+    delays. With `held` the consumer stalls at the first token and at the middle one, and the
+    block must take exactly `held` tokens each time, before it answers after random waits.
     """
-    if tokens < 1:
-        raise SimulationError(f"{tokens} tokens, at least 1 is needed")
+    if tokens < 2:
+        raise SimulationError(f"{tokens} tokens, at least 1 for each channel is needed")
     if held is not None and (held < 1 or tokens <= 2 * held):
         raise SimulationError(f"a stall run needs at least 1 held token and more than twice as many tokens, "
                               f"not {held} and {tokens}")
