@@ -236,6 +236,98 @@ proc setup_of {lane stage} {
     return $worst
 }
 
+# MERGE SIDES
+# Min delay of one arc's rising edge from the delay calculator. STA computes no delay for an arc
+# where it broke a loop, but report_dcalc still does.
+proc rise_delay {from to} {
+    set text [captured report_dcalc -min -from [pins $from] -to [pins $to] -digits 5]
+    set arc ""
+    set delays {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\S+ ([\^v]) -> \S+ ([\^v])$} $line -> from_edge to_edge]} {
+            set arc "$from_edge$to_edge"
+        } elseif {[regexp {^Delay = (-?[0-9.]+)$} $line -> delay] && $arc eq "^^"} {
+            lappend delays $delay
+        }
+    }
+    if {$delays eq {}} {
+        fail "no rising delay from $from to $to"
+    }
+    return [tcl::mathfunc::min {*}$delays]
+}
+
+# The grant of a channel, rising at the mutex, to every GATE of stage 1 falling, through the grant
+# buffer, request_select, admit and controller A to Y and latch_gate. Also the grant to
+# controller 1's Y, which the link from stage 1 carries on as its lead. The path is taken in three
+# parts, because STA may break one of the merge's loops at request_select's grant input.
+proc grant_side {lane channel} {
+    set grant merge.mutex/[dict get {a G1 b G2} $channel]
+    set input merge.request_select/[dict get {a A1 b B1} $channel]
+    set select merge.request_select/X
+    set name [stage_name $lane 1]
+
+    set what "from $grant through $input"
+    set text [captured report_checks -unconstrained -path_delay min \
+        -rise_through [pins $grant] -rise_through [pins $input] -fields input_pin -digits 4 -no_line_splits]
+    set points [path_points $text $what]
+    arrival $points merge.grant_buffer_$channel/X ^ $what
+    set before [expr {[arrival $points $input ^ $what] - [arrival $points $grant ^ $what]
+                      + [rise_delay $input $select]}]
+
+    set expected [list $name.admit/A ^ $name.admit/Y ^ $name.controller/A ^ $name.controller/Y ^ \
+        $name.latch_gate/Y v]
+    set result {}
+    foreach {end_name end_object} [end_pins $lane 0 GATE] {
+        set what "from $select to $end_name"
+        set text [captured report_checks -unconstrained -path_delay min \
+            -rise_through [pins $select] -rise_through [pins $name.controller/Y] -fall_to $end_object \
+            -fields input_pin -digits 4 -no_line_splits]
+        set points [path_points $text $what]
+        foreach {pin edge} $expected {
+            arrival $points $pin $edge $what
+        }
+        if {[lindex $points end 1] ne "v"} {
+            fail "the path $what does not end v"
+        }
+        set start [arrival $points $select ^ $what]
+        set request [expr {$before + [last_point $points [list $end_name] $what] - $start}]
+        set next [expr {$before + [arrival $points $name.controller/Y ^ $what] - $start}]
+        foreach {key value} [list request $request next $next] {
+            if {![dict exists $result $key] || $value < [dict get $result $key]} {
+                dict set result $key $value
+            }
+        }
+    }
+    return $result
+}
+
+# Either edge of either grant, at the mutex, to each D of stage 1 through the grant buffer and the
+# bit's steer gate. One grant falls before the other rises, so both edges count from one start.
+proc grant_data_side {lane} {
+    set worst ""
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set steer [format {merge.bits[%d].steer} [expr {8 * $lane + $bit}]]
+        set latch [latch_name $lane 1 $bit]
+        foreach channel {a b} {
+            set grant merge.mutex/[dict get {a G1 b G2} $channel]
+            foreach edge {^ v} option {-rise_through -fall_through} {
+                set what "from $grant $edge to $latch/D"
+                set text [captured report_checks -unconstrained -path_delay max \
+                    $option [pins $grant] -to [pins $latch/D] -digits 4 -no_line_splits]
+                set points [path_points $text $what]
+                arrival $points merge.grant_buffer_$channel/X $edge $what
+                arrival $points $steer/X $edge $what
+                set start [arrival $points $grant $edge $what]
+                set segment [expr {[last_point $points [list $latch/D] $what] - $start}]
+                if {$worst eq "" || $segment > $worst} {
+                    set worst $segment
+                }
+            }
+        }
+    }
+    return $worst
+}
+
 proc rounded {value} {
     return [format %.4f $value]
 }
@@ -271,7 +363,7 @@ foreach library [get_libs *] {
         fail "library [get_name $library] is not at $corner"
     }
 }
-foreach cell {c2_1 c2p_1 c2rn_1} {
+foreach cell {c2_1 c2p_1 c2rn_1 mutex2_1} {
     set found [get_lib_cells -quiet */$cell]
     if {[llength $found] != 1} {
         fail "$cell is in [llength $found] libraries, not 1"
@@ -279,8 +371,9 @@ foreach cell {c2_1 c2p_1 c2rn_1} {
 }
 
 # CUT ARCS
-# Three arcs of every stage are disabled, and any other disabled arc stops the run because it
-# could hide a path. STA may still list the first two as its own loop breaks.
+# Three arcs of every stage and two of each claim gate of the merge are disabled, and any other
+# disabled arc stops the run because it could hide a path. STA may still list some of them as its
+# own loop breaks.
 #
 #   controller B to Y  The acknowledge closes a loop through the next controller. It is on no
 #                      measured path.
@@ -289,28 +382,57 @@ foreach cell {c2_1 c2p_1 c2rn_1} {
 #   launch A to Y     Done rises only while delay[3] is low, so launch never rises from A. Left
 #                      in, the min request path would skip the matched delay. The falling request
 #                      that this arc carries is on no measured path.
-set cuts {controller {B Y} admit {B Y} launch {A Y}}
+#   hold A1, A2 to X   The grant and taken keep a claim up after its request has fallen, which
+#                      closes loops through the mutex and through the lanes. The claim is already
+#                      up when they rise, and their fall only releases the grant.
+#
+# Both channels' loops pass through the merged request, and STA breaks them where its search
+# closes them, whatever is disabled. A loop break of its own is allowed at request_select's grant
+# inputs, whose delay is taken from the delay calculator, and on the mutex's arcs, which lie before
+# every measured path.
+set cuts {
+    controller {lanes*.byte_lane.stage_*.controller} 12 {{B Y}}
+    admit      {lanes*.byte_lane.stage_*.admit}      12 {{B Y}}
+    launch     {lanes*.byte_lane.stage_*.launch}     12 {{A Y}}
+    hold       {merge.hold_*}                        2  {{A1 X} {A2 X}}
+}
+set loop_breaks {
+    request_select {{A1 X} {B1 X}}
+    mutex          {{R1 G1} {R1 G2} {R2 G1} {R2 G2}}
+}
 set listed {}
-dict for {role arc} $cuts {
-    set instances [get_cells -quiet "lanes*.byte_lane.stage_*.$role"]
-    if {[llength $instances] != 12} {
-        fail "found [llength $instances] $role instances, not 12"
+set arcs_of {}
+foreach {role pattern count arcs} $cuts {
+    set instances [get_cells -quiet $pattern]
+    if {[llength $instances] != $count} {
+        fail "found [llength $instances] $role instances, not $count"
     }
-    captured set_disable_timing -from [lindex $arc 0] -to [lindex $arc 1] $instances
+    foreach arc $arcs {
+        captured set_disable_timing -from [lindex $arc 0] -to [lindex $arc 1] $instances
+    }
     dict set listed $role {}
+    dict set arcs_of $role $arcs
 }
 foreach line [split [string trim [captured report_disabled_edges]] "\n"] {
-    if {![regexp {^(\S+) (\S+) (\S+) (constraint|loop|constraint, loop)$} $line -> instance from to]
-        || ![regexp {^lanes\[[0-3]\]\.byte_lane\.stage_[1-3]\.([a-z]+)$} $instance -> role]
-        || ![dict exists $cuts $role] || [dict get $cuts $role] ne [list $from $to]} {
-        fail "an arc other than the cut ones is disabled: $line"
+    if {![regexp {^(\S+) (\S+) (\S+) (constraint|loop|constraint, loop)$} $line -> instance from to reason]} {
+        fail "cannot read the disabled arc $line"
     }
-    dict lappend listed $role $instance
+    if {[regexp {^lanes\[[0-3]\]\.byte_lane\.stage_[1-3]\.([a-z]+)$} $instance -> role]
+        || [regexp {^merge\.(hold)_[ab]$} $instance -> role]} {
+        if {[dict exists $arcs_of $role] && [list $from $to] in [dict get $arcs_of $role]} {
+            dict lappend listed $role "$instance $from $to"
+            continue
+        }
+    } elseif {$reason eq "loop" && [regexp {^merge\.(request_select|mutex)$} $instance -> role]
+              && [list $from $to] in [dict get $loop_breaks $role]} {
+        continue
+    }
+    fail "an arc other than the cut ones is disabled: $line"
 }
-dict for {role instances} $listed {
-    set count [llength [lsort -unique $instances]]
-    if {$count != 12} {
-        fail "STA lists the cut arc of $count $role instances, not 12"
+foreach {role pattern count arcs} $cuts {
+    set found [llength [lsort -unique [dict get $listed $role]]]
+    if {$found != $count * [llength $arcs]} {
+        fail "STA lists $found cut arcs of $role instances, not [expr {$count * [llength $arcs]}]"
     }
 }
 
@@ -326,10 +448,15 @@ dict for {role instances} $listed {
 #   data     max, latch i D to Q and the chi gates to a D of stage i+1 (a DOUT bit for the output)
 #   setup    max, the kit's dlxtp_1 setup of D to GATE falling (none at DOUT)
 #
-# The environment sets DIN before RIN, so stage 1's lead is controller 1's own A to Y. Admit is
-# not credited. A later stage carries the lead that the link before it leaves at its
-# controller's Y, because the earlier link only proves that D settled before GATE fell. That lead is capped at the controller's own A to Y, so that no link gets more credit than
-# stage 1.
+# A link from a channel (a or b) starts at that channel's grant as if it were a controller 0: its
+# request runs through the grant buffer and request_select to controller 1, and its data through
+# the grant buffer and a steer gate to a D of stage 1, from either edge of either grant. A channel
+# sets DIN before RIN and its grant follows RIN, so that link has no lead.
+#
+# Stage 1 carries the lead that the links from the channels leave at controller 1's Y, less the
+# steered data, and a later stage the lead that the link before it leaves at its controller's Y,
+# because the earlier link only proves that D settled before GATE fell. Every lead is capped at
+# the controller's own A to Y.
 # Data that waited at a closed latch i is launched when the latch opens instead. Controller i can
 # rise again only after admit has seen its falling edge drain the matched delay, and its request
 # then passes the matched delay once more, so that launch has far more margin and is not reported.
@@ -340,7 +467,19 @@ for {set lane 0} {$lane < 4} {incr lane} {
         dict set sides $stage [request_side $lane $stage]
     }
 
-    set lead [rounded [dict get $sides 1 own]]
+    set steered [rounded [grant_data_side $lane]]
+    set setup [rounded [setup_of $lane 1]]
+    set lead [dict get $sides 1 own]
+    foreach channel {a b} {
+        set side [grant_side $lane $channel]
+        set request [rounded [dict get $side request]]
+        set margin [rounded [expr {$request - $steered - $setup}]]
+        lappend lines [format "link lane=%d from=%s to=1 request=%s lead=%s data=%s setup=%s margin=%s" \
+            $lane $channel $request [rounded 0] $steered $setup $margin]
+        set lead [expr {min($lead, [dict get $side next] - $steered)}]
+    }
+
+    set lead [rounded $lead]
     for {set stage 1} {$stage <= 3} {incr stage} {
         set side [dict get $sides $stage]
         set request [rounded [dict get $side request]]

@@ -75,7 +75,7 @@ def test_negative_corner_fails_with_a_good_one(check):
 ])
 def test_least_margin_in_both_orders(check, case, name):
     report = read_report(CASES / case)
-    assert len(report.links) == 12
+    assert len(report.links) == 20
     assert report.least().name == name
     assert report.least().margin == pytest.approx(0.3)
 
@@ -120,6 +120,29 @@ def test_missing_link_fails(check):
     assert "no link for lane 2, stage 2 to 3" in err
 
 
+def test_missing_channel_link_fails():
+    text = (CASES / "above_zero.txt").read_text()
+    entry = next(line for line in text.splitlines() if line.startswith("link lane=1 from=b "))
+    text = text.replace(f"{entry}\n", "").replace("end links=16", "end links=15")
+    with pytest.raises(MarginError, match="no link for lane 1, channel b to 1$"):
+        parse_report(text)
+
+
+def test_least_margin_on_a_channel_link(check, tmp_path):
+    entry = "link lane=3 from=b to=1 request=1.0954 lead=0.0000 data=0.4136 setup=0.1992 margin=0.4826"
+    text = (CASES / "least_first.txt").read_text()
+    assert entry in text
+    report = tmp_path / "channel_least.txt"
+    report.write_text(text.replace(entry, entry.replace("request=1.0954", "request=0.7128")
+                                               .replace("margin=0.4826", "margin=0.1000")))
+    assert read_report(report).least().name == "lane 3, channel b to 1"
+
+    code, out, err = check(report)
+    assert code == 0, err
+    assert "least margin 0.1000 ns in lane 3, channel b to 1 (met)" in out
+    assert "   3  b to 1" in out
+
+
 def test_wrong_corner_fails(check):
     code, out, err = check(CASES / "above_zero.txt", corners=("ss_100C_1v60",))
     assert code == 2
@@ -133,6 +156,8 @@ LINK = "link lane=0 from=1 to=2 request=1 lead=0 data=1 setup=0 margin=0"
     (f"{LINK}\nend links=1\n", "expected the corner line"),
     (f"corner tt\nend links=0\n{LINK}\n", "after the end line"),
     (f"corner tt\n{LINK.replace('to=2', 'to=3')}\nend links=1\n", "cannot feed stage 3"),
+    (f"corner tt\n{LINK.replace('from=1 to=2', 'from=a to=2')}\nend links=1\n", "channel a cannot feed stage 2"),
+    (f"corner tt\n{LINK.replace('from=1', 'from=c')}\nend links=1\n", "cannot read"),
     (f"corner tt\n{LINK.replace('data=1', 'data=nan')}\nend links=1\n", "not a finite number"),
     (f"corner tt\n{LINK.replace('request=1', 'request=0').replace('lead=0', 'lead=1')}\nend links=1\n",
      "request=0.0 is not a path"),

@@ -7,7 +7,8 @@ from pathlib import Path
 from interlockcells.numbers import finite
 
 LANES = range(4)
-INTERNAL = ((1, 2), (2, 3))
+CHANNELS = ("a", "b")
+INTERNAL = (("1", "2"), ("2", "3"))
 FIGURES = ("request", "lead", "data", "setup", "margin")
 
 # The report prints every figure to 0.1 ps, so a margin may differ from its own sum by rounding.
@@ -15,7 +16,7 @@ TOLERANCE = 0.0002
 
 CORNER = re.compile(r"corner (\S+)")
 LINK = re.compile(
-    r"link lane=(\d+) from=(\d+) to=(\d+|out)"
+    r"link lane=(\d+) from=(\d+|[ab]) to=(\d+|out)"
     r" request=(\S+) lead=(\S+) data=(\S+) setup=(\S+) margin=(\S+)"
 )
 END = re.compile(r"end links=(\d+)")
@@ -25,10 +26,11 @@ class MarginError(ValueError):
     """A margin report that is missing, empty, garbled or incomplete."""
 
 
+# A link from a channel runs from the merge's grant into stage 1.
 @dataclass(frozen=True)
 class Link:
     lane: int
-    source: int
+    source: str
     target: str
     request: float
     lead: float
@@ -38,7 +40,12 @@ class Link:
 
     @property
     def name(self) -> str:
-        return f"lane {self.lane}, stage {self.source} to {self.target}"
+        start = "channel" if self.source in CHANNELS else "stage"
+        return f"lane {self.lane}, {start} {self.source} to {self.target}"
+
+    @property
+    def order(self) -> tuple[int, bool, str]:
+        return self.lane, self.source not in CHANNELS, self.source
 
 
 @dataclass(frozen=True)
@@ -58,8 +65,10 @@ def figure(text: str, name: str, where: str) -> float:
 
 
 def read_link(match: re.Match, where: str) -> Link:
-    lane, source, target = int(match.group(1)), int(match.group(2)), match.group(3)
-    if target != "out" and int(target) != source + 1:
+    lane, source, target = int(match.group(1)), match.group(2), match.group(3)
+    if source in CHANNELS and target != "1":
+        raise MarginError(f"{where}: channel {source} cannot feed stage {target}")
+    if source not in CHANNELS and target != "out" and int(target) != int(source) + 1:
         raise MarginError(f"{where}: stage {source} cannot feed stage {target}")
     values = {name: figure(text, name, where) for name, text in zip(FIGURES, match.groups()[3:])}
     for name in ("request", "data"):
@@ -87,7 +96,7 @@ def parse_report(text: str, source: str = "report") -> Report:
     corner = heading.group(1)
 
     # LINKS
-    links: dict[tuple[int, int, str], Link] = {}
+    links: dict[tuple[int, str, str], Link] = {}
     count = None
     for number, line in lines[1:]:
         where = f"{source}:{number}"
@@ -111,11 +120,12 @@ def parse_report(text: str, source: str = "report") -> Report:
         raise MarginError(f"{source}: no end line, so the report may be cut short")
     if count != len(links):
         raise MarginError(f"{source}: the end line counts {count} links, the report holds {len(links)}")
+    wanted = [(lane, channel, "1") for lane in LANES for channel in CHANNELS]
+    wanted += [(lane, start, end) for lane in LANES for start, end in INTERNAL]
     missing = [
-        f"lane {lane}, stage {start} to {end}"
-        for lane in LANES
-        for start, end in INTERNAL
-        if (lane, start, str(end)) not in links
+        f"lane {lane}, {'channel' if start in CHANNELS else 'stage'} {start} to {end}"
+        for lane, start, end in wanted
+        if (lane, start, end) not in links
     ]
     if missing:
         raise MarginError(f"{source}: no link for {'; '.join(missing)}")
@@ -134,7 +144,7 @@ def table(report: Report) -> str:
         f"bundled-data margin at {report.corner} (ns)",
         f"{'lane':>4}  {'link':<8}" + "".join(f"{name:>9}" for name in FIGURES),
     ]
-    for link in sorted(report.links, key=lambda link: (link.lane, link.source)):
+    for link in sorted(report.links, key=lambda link: link.order):
         rows.append(
             f"{link.lane:>4}  {f'{link.source} to {link.target}':<8}"
             + "".join(f"{getattr(link, name):>9.4f}" for name in FIGURES)
