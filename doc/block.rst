@@ -5,9 +5,10 @@ The test block is a three-stage four-phase bundled-data pipeline, four byte
 lanes wide, in structural Verilog (``block/pipeline.v``). It places our cells
 among sky130_fd_sc_hd cells in a dense ORFS block, so that every cell of the
 library is routed, checked by signoff's routed check and simulated as a
-netlist on the day it is drawn. Three of our cells are used: c2rn_1 as the
-stage controller, c2_1 in the join trees, and c2p_1 as the admit and launch
-gates of every stage.
+netlist on the day it is drawn. Four of our cells are used: mutex2_1 merges
+two input channels in front of the lanes, c2rn_1 is the stage controller,
+c2_1 sits in the join trees and gives each channel its acknowledge, and
+c2p_1 is the admit and launch gate of every stage.
 
 Design
 ------
@@ -67,13 +68,15 @@ only after admit has risen, which needs delay[3] low, so every rise of done
 finds the matched delay empty. Launch cannot rise from A, and the request
 to the next stage cannot rise before a full matched delay has passed.
 
-The lanes share one input channel and one output channel. RIN forks to all
-four lanes, and AIN is the join of the four first-stage controller outputs
-by a tree of three c2_1. ROUT is the join of the four lanes' output requests
-by a second tree, and AOUT forks to all four last stages. DOUT is chi applied
-three times to each byte of DIN. The netlist contains 414 cells: 12 c2rn_1,
-6 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36 dlygate4sd3_1,
-24 inv_1, and 12 each of clkinv_2 and buf_2.
+The lanes take their tokens from the merge below and share one output
+channel. The merged request forks to all four lanes, and taken is the join
+of the four first-stage controller outputs by a tree of three c2_1. ROUT is
+the join of the four lanes' output requests by a second tree, and AOUT forks
+to all four last stages. DOUT is chi applied three times to each byte of the
+granted channel's DIN. The netlist contains 454 cells: 12 c2rn_1, 8 c2_1,
+24 c2p_1, one mutex2_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36
+dlygate4sd3_1, 33 a22o_1, 24 inv_1, 12 each of clkinv_2 and buf_2, and two
+each of a21o_1 and buf_4.
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +87,18 @@ three times to each byte of DIN. The netlist contains 414 cells: 12 c2rn_1,
    * - RESET_B
      - input
      - active-low reset of every controller
-   * - RIN, AIN
+   * - RIN_A, AIN_A
      - input, output
-     - four-phase request and acknowledge of the input channel
-   * - DIN[31:0]
+     - four-phase request and acknowledge of input channel A
+   * - DIN_A[31:0]
      - input
-     - data, valid from before RIN rises until AIN rises
+     - data of channel A, valid from before RIN_A rises until AIN_A rises
+   * - RIN_B, AIN_B
+     - input, output
+     - four-phase request and acknowledge of input channel B
+   * - DIN_B[31:0]
+     - input
+     - data of channel B, valid from before RIN_B rises until AIN_B rises
    * - ROUT, AOUT
      - output, input
      - four-phase request and acknowledge of the output channel
@@ -97,19 +106,83 @@ three times to each byte of DIN. The netlist contains 414 cells: 12 c2rn_1,
      - output
      - data, valid from before ROUT rises until AOUT rises
 
+Merge
+-----
+
+The two input channels share the lanes through a merge in front of the
+first stages. A mutex2_1 grants one channel, and that channel's request,
+data and acknowledge pass while the other channel waits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Function
+   * - hold_a, hold_b
+     - a21o_1
+     - claim_a = RIN_A or (grant_a and taken), the mutex's R1, and claim_b
+       likewise on R2
+   * - mutex
+     - mutex2_1
+     - grant_a (G1) and grant_b (G2)
+   * - grant_buffer_a, grant_buffer_b
+     - buf_4
+     - granted_a and granted_b, because each grant drives 34 loads
+   * - request_select
+     - a22o_1
+     - the request to the lanes, (granted_a and RIN_A) or (granted_b and
+       RIN_B)
+   * - acknowledge_a, acknowledge_b
+     - c2_1
+     - AIN_A, the C-element of granted_a and taken, and AIN_B likewise
+   * - bits[i].steer
+     - a22o_1, 32
+     - data[i] = (granted_a and DIN_A[i]) or (granted_b and DIN_B[i])
+
+A token of channel A passes as follows. RIN_A raises claim_a, and the mutex
+raises grant_a once grant_b is low. The request to the lanes rises with
+granted_a, and when all four first stages have taken the token, taken rises
+and AIN_A with it. RIN_A then falls, and the request with it, but the hold
+term keeps claim_a high until the lanes have returned taken to 0. Only then
+does grant_a fall, and AIN_A falls after granted_a.
+
+- The grant cannot pass to channel B while the first stages still hold A's
+  token, so B's request cannot reach a stage whose controller is still
+  high.
+- AIN_A falls only after the grant has fallen, so a producer that requests
+  again at once finds claim_a already low. A request of B that was waiting
+  takes the grant at that moment, and a waiting channel sees at most one
+  token of the other go first.
+- While B holds the grant, granted_a is low and acknowledge_a holds its 0
+  through every edge of taken. An and2 would not glitch either, but AIN_A
+  would then fall with taken, ahead of the grant.
+- The request to the lanes is gated by RIN_A as well as the grant, so that
+  it can fall while the grant is held.
+
+The merge adds one bundled-data constraint, which the margin check covers.
+The steered data must reach the first latches before their GATE falls, and
+both start at the grant. The data passes the grant buffer and a steer gate,
+and the request passes the grant buffer, request_select, admit, the
+controller and latch_gate. Two requests that rise together are resolved by
+the mutex, and the merge only sees the grant that comes out of it.
+
 Reset
 -----
 
 Every controller is a c2rn_1, which holds done at 0 while RESET_B is low.
 Launch falls with done, and with it the request into the next stage, whose
 admit then falls with its A input. Every latch opens, every matched delay
-drains to 0 and every next_empty is high. The environment holds RIN and AOUT
-low during reset, so stage 1's admit and stage 3's next_empty follow too.
-The join trees need no reset of their own, because their inputs are
-controller and launch outputs and fall with them. When RESET_B rises, each
-controller sees A = 0 and B = 1, which holds its 0, and the pipeline is
-empty. c2_1 and c2p_1 have no reset, and every Verilog model starts at x as
-the cells do, so only this reset gives the block a known start.
+drains to 0 and every next_empty is high. The environment holds RIN_A, RIN_B
+and AOUT low during reset, so stage 1's admit and stage 3's next_empty
+follow too. The join trees need no reset of their own, because their inputs
+are controller and launch outputs and fall with them. The merge needs none
+either. Once taken is 0, both claims are low, so the mutex drops both
+grants, which clears the request to the lanes and both acknowledges. When
+RESET_B rises, each controller sees A = 0 and B = 1, which holds its 0, and
+the pipeline is empty. c2_1, c2p_1 and mutex2_1 have no reset, and every
+Verilog model starts at x as the cells do, so only this reset gives the
+block a known start.
 
 Flow
 ----
@@ -117,7 +190,7 @@ Flow
 ``make block`` runs ORFS on the sky130hd platform into ``build/block/``, from
 an empty folder each time, because the flow's own rules do not follow our
 GDS and LEF. It reads the LEF and GDS just built from the layout of every
-cell in INTERLOCK_CELLS (c2_1, c2p_1 and c2rn_1) and the committed Liberty at tt
+cell in INTERLOCK_CELLS (c2_1, c2p_1, c2rn_1 and mutex2_1) and the committed Liberty at tt
 (signoff's rebuilt check holds the committed Liberty to the one just
 characterised). ``block/config.mk`` sets:
 
@@ -179,13 +252,35 @@ test`` runs it before pytest and ``signoff run``.
   from the controller output through the matched delay, launch B to Y,
   the next stage's admit A to Y and controller A to Y, and
   latch_gate to the latches' GATE. For the last stage it runs from launch
-  through the request join to ROUT. The data lead of the first stage is the
-  controller's own A to Y, and admit is not credited.
+  through the request join to ROUT. Each lane also has a link from each
+  channel (``a to 1`` and ``b to 1``), which starts at that channel's grant
+  on the mutex. Its request runs through the grant buffer, request_select,
+  admit, the controller and latch_gate to every GATE of stage 1, and its
+  data through the grant buffer and the steer gate to every D, from either
+  edge of either grant. It has no lead, because a channel sets DIN before
+  RIN and its grant follows RIN. The lead of stage 1 is what these links
+  leave at controller 1's Y, capped at the controller's own A to Y as for
+  the later stages.
 - ``block/pipeline_tb.v`` runs the routed netlist in Icarus Verilog with the
-  kit's functional models and ours. It asserts RESET_B, releases it, sends 64
-  tokens from a fixed-seed LFSR through a four-phase producer and consumer,
-  and checks every DOUT in order. Every handshake wait is bounded by a count
-  of steps, and an x on AIN, ROUT or a sampled DOUT fails the run. The same
+  kit's functional models and ours. It asserts RESET_B, releases it, and
+  sends 64 tokens, 32 from each of two four-phase producers, to one
+  consumer. Each producer has its own fixed-seed LFSR for its data and its
+  own fixed-seed random waits before each request and before each release
+  (up to 600 steps for A and 900 for B, half of them zero), so the requests
+  often overlap. Every rise of AIN_A or AIN_B takes the token that its
+  channel offers, and DOUT must carry the tokens in the order of these
+  rises, so each channel's tokens leave exactly once and in their own
+  order, and only tokens that were sent. An AIN that moves while its RIN is
+  at the wrong level, a ROUT for a token that no AIN has taken, or a waiting
+  request that sees two tokens of the other channel go first fails the run.
+  So does a run in which either channel never requested while the other's
+  request was up, or in which both requests were never up together with
+  neither acknowledged. The counts are printed before the verdict
+  (``channels a=32 b=32 overlaps a=16 b=17 contended=22 most passed
+  over=1``). Producer B runs half a step behind A, because the mutex model
+  gives x on both grants for two requests that rise in one time step.
+  Every handshake wait is bounded by a count of steps, and an x on AIN_A,
+  AIN_B, ROUT or a sampled DOUT fails the run. The same
   testbench with RESET_B held high must fail, so it is a test of the
   testbench. A third run back-annotates the routed delays at tt (SDF
   from OpenROAD) into the kit's timing models, so that the matched delays
@@ -201,8 +296,8 @@ A consumer that answers at once never lets the block fill, so a stage
 launched by the wrong request only runs slower. In the back-pressure run
 (``python -m interlockcells.block.simulate --stall``) the consumer stalls at
 token 0, with the block empty after reset, and again at token 32. It holds
-AOUT low until AIN and RIN have not moved for 20000 steps (200 ns). The
-number of tokens for which AIN has risen, less the number the consumer has
+AOUT low until both AIN and both RIN have not moved for 20000 steps (200 ns). The
+number of tokens for which an AIN has risen, less the number the consumer has
 acknowledged, must then equal the expected held count exactly, and the held
 token must still be on DOUT with ROUT high. After each stall, and between
 all other tokens, the consumer waits a random 0 to 1000 steps (up to 10 ns) before each edge of AOUT, from
@@ -242,7 +337,7 @@ single edits of the routed block (seed 20261221), scored with the immediate
 run. That score was not run again in this change.
 
 Figures from pytest (``tests/test_block_simulate.py``) and the command
-line on the routed block of this change:
+line on the routed block before the merge:
 
 .. list-table::
    :header-rows: 1
@@ -267,11 +362,38 @@ The crossed delay has no timed run, because the SDF of the routed block
 does not fit the patched netlist (vvp cannot insert the interconnect delay
 on delay_3's new input).
 
+The block with the merge has not been routed yet, because mutex2_1 has no
+layout. Its pre-route netlist gives, with three bugs of the merge planted
+in copies of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - immediate consumer
+     - PASS, 32 tokens from each channel. A requested 16 times and B 17
+       times while the other's request was up, both requests were up with
+       neither acknowledged 22 times, and no request saw more than one
+       token of the other channel go first.
+   * - stalled consumer
+     - PASS, 2 tokens held at token 0 and at token 32, overlaps 30 and 28,
+       both requests up with neither acknowledged 53 times
+   * - RESET_B held high
+     - FAIL, x on AIN_A, AIN_B and ROUT before the first token
+   * - claim_a without its hold term (``merge_hold_cut.patch``)
+     - FAIL, token 2 of B arrived in place of token 1 of B
+   * - AIN_A from B's grant (``merge_acknowledge_crossed.patch``)
+     - FAIL, ROUT rose for token 0 with no token acknowledged
+   * - A's grant steers DIN_B (``merge_steer_crossed.patch``)
+     - FAIL, token 0 of B arrived in place of token 0 of A
+
 Timing exceptions
 -----------------
 
 STA must not follow three arcs of every stage, which ``block/matched_delay.tcl``
-disables on all 12 instances of each:
+disables on all 12 instances of each, nor two arcs of each claim gate of the
+merge:
 
 .. list-table::
    :header-rows: 1
@@ -288,9 +410,21 @@ disables on all 12 instances of each:
      - Done rises only while delay[3] is low, so launch never rises from A.
        Left in, the min request path would skip the matched delay. Its
        falling edge is on no measured path.
+   * - hold_a and hold_b A1 and A2 to X
+     - The grant and taken keep a claim up after its request has fallen,
+       which closes loops through the mutex and through the lanes. The
+       claim is already up when they rise, and their fall only releases
+       the grant.
 
-The script fails if STA reports any other disabled arc, if a cut is missing
-on any instance, if an instance count is not 12, or if a request path does
+Both channels' loops pass through the merged request, and STA breaks loops
+where its search closes them, whatever has been disabled. On the flattened
+pre-route netlist it broke request_select A1 to X and mutex R1 to G2. STA
+then computes no delay for such an arc, so the link from a channel takes
+request_select's grant arc from ``report_dcalc`` and the rest from path
+reports. A loop break of STA's own is allowed at request_select's A1 and B1
+and on the mutex's arcs, which lie before every measured path. The script
+fails if STA reports any other disabled arc, if a cut is missing on any
+instance, if an instance count is not as listed, or if a request path does
 not pass through every expected pin.
 
 Results
@@ -298,7 +432,7 @@ Results
 
 Figures from ``make block-check`` and ``signoff run`` on the change that
 sized the c2 family, with c2rn_1 the controller of every stage (ORFS on 6
-cores).
+cores). They are of the block before the merge.
 
 .. list-table::
    :header-rows: 1
@@ -395,14 +529,22 @@ Limits of these checks
 ----------------------
 
 - The functional token run has zero kit delays, so it checks logic and
-  handshake order only. In the back-annotated run Icarus does not run the
+  handshake order only. Our cells keep the delays of their specify blocks
+  in it, because at zero delay the grant would reach the first latches'
+  GATE and D in the same time step, and the simulator's event order would
+  decide which comes first. mutex2_1's specify block is still empty, so
+  timing hazards of the merge are left to the back-annotated run. An and2
+  in place of acknowledge_a, for example, passes the functional run. In the back-annotated run Icarus does not run the
   kit's timing checks (``$setuphold`` and ``$width``) or c2rn_1's RESET_B
   ``$width``, so latch setup is covered by the STA margin and not by
   simulation. The runner accepts Icarus's warning about those checks from
   the kit's models and ours, and fails on any other warning.
 - The SDF that OpenROAD writes gives zero delay to the arcs at which STA
-  breaks loops (controller B to Y and admit B to Y in the routed run of this
-  change), so the back-annotated run switches those arcs in zero time.
+  breaks loops (controller B to Y and admit B to Y in the routed run before
+  the merge), so the back-annotated run switches those arcs in zero time.
+  With the merge this will include a grant input of request_select, so
+  that channel's request reaches the lanes one a22o_1 delay early in the
+  timed run, which makes the run stricter on that link than the hardware.
 - The margin uses the one SPEF that the flow extracts at both corners, so
   the ss figure has slow cells and typical wires. On-chip variation and
   mixed corners (a fast matched delay with slow data) are not run.
