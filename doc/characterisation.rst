@@ -23,25 +23,68 @@ Each cell's function is one statetable in
 ``interlockcells/characterise/function.py``, and the Liberty's ``statetable``
 is written from it. The characteriser derives everything else from the table:
 
-- the stable pairs of input vector and stored output, reached from a vector
+- the stable pairs of input vector and stored outputs, reached from a vector
   that sets the state whatever it was at power-up, one input change at a
   time,
-- the delay arcs: every single input edge out of a stable pair that moves the
-  output, with its side state (the other inputs and the stored output),
-- the quiet edges: every input edge that leaves the output as it is.
+- the delay arcs: every single input edge out of a stable pair that moves an
+  output, with its side state (the other inputs and the stored outputs),
+- the quiet edges: every input edge that leaves every output as it is.
 
 An arc is characterised at every side state that the statetable allows, and
 each grid point keeps the slowest, as signoff's arcs check expects. For c2_1
 each arc has exactly one side state (A rises with B = 1 and Y = 0, and so on),
 so no ``when`` is needed on its timing groups.
 
+Two outputs
+-----------
+
+A function has a tuple of outputs, and its state is the tuple of their
+levels. A statetable row gives the inputs, the state it applies to and the
+next state, a letter a pin, as in Liberty: ``L``, ``H`` and ``-`` for inputs
+and state, ``L``, ``H``, ``N`` (hold) and ``X`` for the next state. A single
+output cell has ``-`` as its state column, and its internal node keeps the
+name ``IQ``. With two outputs each has its own (``IG1``, ``IG2``).
+
+mutex2_1 stores both grants:
+
+.. code-block:: text
+
+   statetable ("R1 R2", "IG1 IG2") {
+       table : "L L : - - : L L, \
+           H L : - - : H L, \
+           L H : - - : L H, \
+           H H : H L : N N, \
+           H H : L H : N N, \
+           H H : L L : X X, \
+           H H : H H : X X";
+   }
+
+With both requests high, the state with no grant is reached only when both
+rise together, and the latch may resolve either way, so the table leaves it
+as ``X``. OpenSTA and Yosys read the table with no warning. The characteriser fails a table whose ``X`` can be reached by one
+input change from a stable pair, and so never simulates it. The five stable
+pairs are no grant with no request, each grant with its own request, and
+each grant held with both requests high.
+
+Each output gets its own arcs. When R1 falls with R2 high and G1 granted,
+the grant hands over: G1 falls and G2 rises in one edge, which is a side
+state of R1 to G1 fall (beside R2 low) and the only one of R1 to G2 rise. So
+G1 has timing groups from R1 (positive unate) and from R2 (negative unate,
+rise only), and G2 likewise. An edge that switches two outputs gives each of
+their energy tables half of its energy, so that a power tool, which adds the
+``internal_power`` of both, counts it once. The delay tables still take the
+slowest side state at each point.
+
 Stimulus and measurements
 -------------------------
 
 A transient starts at a forcing vector, takes the side inputs to their values
 one edge at a time, each with a 50 ps ramp and a settle of 1 ns plus 100 ns
-per pF of load, and then drives the measured edge. The output is loaded by a
-capacitor from the grid.
+per pF of load, and then drives the measured edge. mutex2_1 settles at
+400 ns per pF, because its grants pull up through two 0.42 um pfets in
+series (on the schematic at ss, G1 rises in 9.5 ns at 155.6 fF and is within
+1% of its rail 26 ns after the request). Every output is loaded by a
+capacitor of the point's load, as in signoff's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +95,11 @@ capacitor from the grid.
      - 50% crossings of input and output, and the output's 20% and 80%
        crossings
    * - output energy (``internal_power`` of Y)
-     - supply energy (VPWR and VPB) from the input edge until the output is
-       within 1% of its rail plus one output transition, less the leakage of
-       the state before the edge times the window, and less the charge that
-       the load takes from the supply on a rising output (C V times the
-       output's rise within the window)
+     - supply energy (VPWR and VPB) from the input edge until the last
+       output that switches is within 1% of its rail plus its transition,
+       less the leakage of the state before the edge times the window, and
+       less the charge that the loads take from the supply on rising outputs
+       (C V times each output's rise within the window)
    * - input energy (``internal_power`` of A and B)
      - the same on quiet edges, over the ramp and 1 ns after it, one group per
        side state with its ``when``
@@ -99,9 +142,9 @@ so that an ``alter`` that did not take effect cannot pass as a point:
 
 - the measured input crosses half the supply at the requested time with the
   requested 20-80% slew, within 0.1% of the ramp,
-- the load, measured from its own current (``@cload[i]``) as charge over the
-  output's excursion, is within 1% of the request on a switching edge and
-  within 25% on a quiet one. A quiet edge moves the output by 0.04 to 0.7 mV,
+- the load of each output, measured from its own current (``@cload_y[i]``)
+  as charge over the output's excursion, is within 1% of the request where
+  the output switches and within 25% where it holds. A quiet edge moves the output by 0.04 to 0.7 mV,
   where the measured load of c2_1 and c2p_1 read up to 5.9% off (0.03% on
   switching edges), and the grid's loads are 2.6 times apart,
 - no point gives exactly the figures of the point before it.

@@ -21,9 +21,9 @@ TT = corners.Corner("tt", "tt", 1.8, 25.0)
 def test_c2_stable_pairs_and_arcs():
     assert len(C2.stable_pairs()) == 6
     rise = C2.arcs("A", True)
-    assert [(edge.vector, edge.state) for edge in rise] == [((0, 1), 0)]
+    assert [(edge.vector, edge.state) for edge in rise] == [((0, 1), (0,))]
     fall = C2.arcs("B", False)
-    assert [(edge.vector, edge.state) for edge in fall] == [((0, 1), 1)]
+    assert [(edge.vector, edge.state) for edge in fall] == [((0, 1), (1,))]
     assert all(edge.output_rising for edge in rise)
     assert len(C2.quiet("A")) == 4
 
@@ -37,37 +37,37 @@ def test_paths_start_at_a_forcing_vector():
 
 
 def test_c2p_stable_pairs():
-    assert C2P.stable_pairs() == [((0, 0), 0), ((0, 1), 0), ((1, 0), 0), ((1, 0), 1), ((1, 1), 1)]
+    assert C2P.stable_pairs() == [((0, 0), (0,)), ((0, 1), (0,)), ((1, 0), (0,)), ((1, 0), (1,)), ((1, 1), (1,))]
     assert FUNCTIONS["c2p_1"] is C2P
 
 
 def test_plus_only_input_has_no_fall_arc():
     assert C2P.arcs("B", False) == []
-    assert [(edge.vector, edge.state) for edge in C2P.arcs("B", True)] == [((1, 0), 0)]
-    assert [(edge.vector, edge.state) for edge in C2P.arcs("A", True)] == [((0, 1), 0)]
-    assert [(edge.vector, edge.state) for edge in C2P.arcs("A", False)] == [((1, 0), 1), ((1, 1), 1)]
+    assert [(edge.vector, edge.state) for edge in C2P.arcs("B", True)] == [((1, 0), (0,))]
+    assert [(edge.vector, edge.state) for edge in C2P.arcs("A", True)] == [((0, 1), (0,))]
+    assert [(edge.vector, edge.state) for edge in C2P.arcs("A", False)] == [((1, 0), (1,)), ((1, 1), (1,))]
     assert len(C2P.quiet("B")) == 4
 
 
 def test_c2p_holds_only_at_a_high_b_low():
     holding = [vector for vector in product((0, 1), repeat=2) if not C2P.forces(vector)]
     assert holding == [(1, 0)]
-    both = {vector for vector, state in C2P.stable_pairs() if (vector, 1 - state) in C2P.stable_pairs()}
+    both = {vector for vector, state in C2P.stable_pairs() if (vector, (1 - state[0],)) in C2P.stable_pairs()}
     assert both == {(1, 0)}
 
 
 def test_reset_forces_low_from_every_state():
     assert FUNCTIONS["c2rn_1"] is C2RN
     for a, b, state in product((0, 1), repeat=3):
-        assert C2RN.next_state((a, b, 0), state) == 0
-        assert C2RN.next_state((a, b, 1), state) == C2.next_state((a, b), state)
+        assert C2RN.next_state((a, b, 0), (state,)) == (0,)
+        assert C2RN.next_state((a, b, 1), (state,)) == C2.next_state((a, b), (state,))
 
 
 def test_reset_arcs():
     fall = C2RN.arcs("RESET_B", False)
-    assert [(edge.vector, edge.state) for edge in fall] == [((0, 1, 1), 1), ((1, 0, 1), 1), ((1, 1, 1), 1)]
+    assert [(edge.vector, edge.state) for edge in fall] == [((0, 1, 1), (1,)), ((1, 0, 1), (1,)), ((1, 1, 1), (1,))]
     rise = C2RN.arcs("RESET_B", True)
-    assert [(edge.vector, edge.state) for edge in rise] == [((1, 1, 0), 0)]
+    assert [(edge.vector, edge.state) for edge in rise] == [((1, 1, 0), (0,))]
     assert all(edge.output_rising for edge in rise) and not any(edge.output_rising for edge in fall)
     assert len(C2RN.stable_pairs()) == 10
     assert [len(C2RN.arcs(pin, rising)) for pin in ("A", "B") for rising in (True, False)] == [1, 1, 1, 1]
@@ -80,26 +80,26 @@ def test_c2p_statetable_rows():
 @pytest.mark.parametrize(
     "rows, message",
     [
-        ((("LL", "L"), ("HH", "H"), ("LH", "N")), "no statetable row"),
-        ((("LX", "L"),), "one of L, H, -"),
-        ((("LL", "Q"),), "not one of L, H, N"),
-        ((("L", "L"),), "one of L, H, -"),
+        ((("LL", "-", "L"), ("HH", "-", "H"), ("LH", "-", "N")), "no statetable row"),
+        ((("LX", "-", "L"),), "one of L, H, -"),
+        ((("LL", "-", "Q"),), "not one of L, H, N, X"),
+        ((("L", "-", "L"),), "one of L, H, -"),
     ],
 )
 def test_garbled_statetable_fails(rows, message):
     with pytest.raises(FunctionError, match=message):
-        Function("bad", ("A", "B"), "Y", rows)
+        Function("bad", ("A", "B"), ("Y",), rows)
 
 
 def test_table_without_forcing_vector_fails():
-    latch = Function("hold", ("A",), "Y", (("-", "N"),))
+    latch = Function("hold", ("A",), ("Y",), (("-", "-", "N"),))
     with pytest.raises(FunctionError, match="no input vector sets the state"):
         latch.paths()
 
 
 def test_when_strings():
-    assert C2.when((1, 0), 1) == "A&!B&Y"
-    assert C2.when((1, 0), 0, skip="A") == "!B&!Y"
+    assert C2.when((1, 0), (1,)) == "A&!B&Y"
+    assert C2.when((1, 0), (0,), skip="A") == "!B&!Y"
 
 
 # DECKS
@@ -113,7 +113,7 @@ def test_share_deck_sets_side_state_before_measured_edge():
     text = deck.share_deck(share(C2, ROOT / "cells" / "c2_1.cdl", [Point(0.01, 0.0005)]))
     assert "alter @vb[pwl] = [ 0 0 1.05e-09 0 1.1e-09 1.8 ]" in text
     assert "alter @va[pwl] = [ 0 0 2.1e-09 0 2.11666667e-09 1.8 ]" in text
-    assert "alter cload c=5.000000e-16" in text
+    assert "alter cload_y c=5.000000e-16" in text
     assert "Xdut a b 0 0 vpb vpwr y c2_1" in text
     assert "set num_threads=1" in text
     assert text.count(f"stop after {deck.MAX_STEPS}") == 1
@@ -256,7 +256,7 @@ def table(value):
 
 
 def arc(pin, rising, output_rising):
-    return Arc(pin, rising, output_rising, [f"{pin}_side"], table(1.0), table(0.5), table(0.01))
+    return Arc(pin, rising, "Y", output_rising, [f"{pin}_side"], table(1.0), table(0.5), table(0.01))
 
 
 def cell_data(arcs):
@@ -340,7 +340,7 @@ def scaled_load(folder: Path, number: int, factor: float, tmp_path: Path) -> Non
     shutil.copytree(folder, tmp_path, dirs_exist_ok=True)
     path = tmp_path / deck.point_file(number)
     names, *rows = path.read_text().splitlines()
-    column = names.split().index(deck.LOAD_CURRENT)
+    column = names.split().index(deck.load_current("Y"))
     lines = [names]
     for row in rows:
         words = row.split()
@@ -350,7 +350,7 @@ def scaled_load(folder: Path, number: int, factor: float, tmp_path: Path) -> Non
 
 
 def charged(folder: Path, number: int) -> float:
-    return measure.load(measure.read_columns(folder / deck.point_file(number)), "Y", deck.LOAD_CURRENT, "case")
+    return measure.load(measure.read_columns(folder / deck.point_file(number)), "Y", deck.load_current("Y"), "case")
 
 
 @pytest.mark.parametrize("number, tolerance", [(1, runner.LOAD_TOLERANCE), (3, runner.QUIET_LOAD_TOLERANCE)])
@@ -371,7 +371,7 @@ def test_sweep_reads_back_every_point(swept):
     assert len(result.figures) == len(SWEEP) + 1
     assert len(result.leakage) == len(C2.stable_pairs())
     assert result.cpu > 0
-    delays = [result.figures[(C2.tag(point.edge), point.point)].delay for point in job.points]
+    delays = [result.figures[(C2.tag(point.edge), point.point)].delays.get("Y") for point in job.points]
     assert delays[1] > delays[0]  # the load took effect
     assert delays[2] != delays[0]  # and the slew
 

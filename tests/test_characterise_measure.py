@@ -104,60 +104,60 @@ def columns(output_swing=0.0):
 
 
 def test_quiet_edge_energy_and_capacitance():
-    figures = measure.edge_figures(columns(), "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
+    figures = measure.edge_figures(columns(), "A", {"Y": None}, VDD, True, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
     assert figures.energy == pytest.approx(VDD * 50e-15 * 1e12, rel=1e-3)
     assert figures.capacitance == pytest.approx(2e-3, rel=1e-2)
-    assert figures.delay is None
+    assert figures.delays == {}
 
 
 def test_rising_output_loses_load_charge():
     load = 0.01  # pF
-    figures = measure.edge_figures(columns(output_swing=1.0), "A", "Y", VDD, True, True, 2.0, 0.1, load, "case", VDD * 1e-9)
+    figures = measure.edge_figures(columns(output_swing=1.0), "A", {"Y": True}, VDD, True, 2.0, 0.1, load, "case", VDD * 1e-9)
     assert figures.energy == pytest.approx(VDD * 50e-15 * 1e12 - load * VDD**2, rel=1e-3)
-    assert figures.delay == pytest.approx(2.3 - 2.05, abs=1e-3)
+    assert figures.delays["Y"] == pytest.approx(2.3 - 2.05, abs=1e-3)
 
 
 @pytest.mark.parametrize("swing, quiet", [(0.19, True), (0.21, False)])
 def test_quiet_edge_swing_limit(swing, quiet):
     data = columns(output_swing=swing)
     if quiet:
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
+        measure.edge_figures(data, "A", {"Y": None}, VDD, True, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
     else:
         with pytest.raises(MeasureError, match="quiet edge"):
-            measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
+            measure.edge_figures(data, "A", {"Y": None}, VDD, True, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 def test_input_charge_of_wrong_sign_fails():
     data = columns()
     data["i(va)"] = -data["i(va)"]
     with pytest.raises(MeasureError, match="wrong sign"):
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
+        measure.edge_figures(data, "A", {"Y": None}, VDD, True, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 def test_missing_probe_fails():
     data = columns()
     del data["i(vpb)"]
     with pytest.raises(MeasureError, match="no column i\\(vpb\\)"):
-        measure.edge_figures(data, "A", "Y", VDD, True, None, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
+        measure.edge_figures(data, "A", {"Y": None}, VDD, True, 2.0, 0.1, 0.001, "case", VDD * 1e-9)
 
 
 # SLOWEST SIDE STATE
 
 def figures(delay):
-    return EdgeFigures(delay, 0.1, 0.01, 0.002)
+    return EdgeFigures({"Y": delay}, {"Y": 0.1}, 0.01, 0.002)
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.5), (0.5, 0.3)])
 def test_slowest_side_state_in_both_orders(order):
     candidates = [(f"side{index}", figures(value)) for index, value in enumerate(order)]
-    name, chosen = measure.slowest(candidates)
-    assert chosen.delay == 0.5
+    name, chosen = measure.slowest(candidates, "Y")
+    assert chosen.delays["Y"] == 0.5
     assert name == f"side{order.index(0.5)}"
 
 
 def test_slowest_of_nothing_fails():
     with pytest.raises(MeasureError):
-        measure.slowest([])
+        measure.slowest([], "Y")
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])

@@ -14,13 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 TT = corners.Corner("tt", "tt", 1.8, 25.0)
 NETLIST = ROOT / "build" / "extracted" / "c2rn_1.spice"
 MODEL = ROOT / "cells" / "c2rn_1.v"
-STARTS = (((0, 1, 1), 1), ((1, 0, 1), 1))  # A=0 B=1 and A=1 B=0, both holding Y=1
+STARTS = (((0, 1, 1), (1,)), ((1, 0, 1), (1,)))  # A=0 B=1 and A=1 B=0, both holding Y=1
 
 
 # PINS AND STATES
 
 def test_reset_pin_and_its_start_states():
-    assert pulse.pulse_pins(C2RN) == [pulse.PulsePin("RESET_B", 0, 0, STARTS)]
+    assert pulse.pulse_pins(C2RN) == [pulse.PulsePin("RESET_B", 0, (0,), STARTS)]
     assert pulse.pulse_pins(C2RN)[0].low
 
 
@@ -122,7 +122,7 @@ def test_session_that_fails_stops_the_run(fake_ngspice, monkeypatch, tmp_path, s
 
 def c2rn_data(values):
     table = Table([[0.3 + row / 10 + column / 100 for column in range(7)] for row in range(7)])
-    arcs = [Arc(pin, rising, rising, [f"{pin}_side"], table, table, table)
+    arcs = [Arc(pin, rising, "Y", rising, [f"{pin}_side"], table, table, table)
             for pin in C2RN.inputs for rising in (True, False)]
     data = CellData(C2RN, TT, 20.0, arcs=arcs)
     data.capacitance = {pin: (0.002, 0.002) for pin in C2RN.inputs}

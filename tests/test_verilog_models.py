@@ -212,7 +212,7 @@ def test_reset_model_follows_the_statetable(tmp_path):
     for (start, state), path in sorted(C2RN.paths().items()):
         for vector in product((0, 1), repeat=3):
             sequence += ["".join(str(level) for level in step) for step in path + [vector]]
-            checks.append((len(sequence), str(C2RN.next_state(vector, state)), start, state, vector))
+            checks.append((len(sequence), str(C2RN.next_state(vector, state)[0]), start, state, vector))
     outputs = simulate_reset(tmp_path, sequence)
     for index, expected, *case in checks:
         assert outputs[index] == expected, case

@@ -238,7 +238,7 @@ def test_arcs_follow_the_statetable(run):
 @pytest.mark.parametrize("run", bench.KNOWN.values(), ids=bench.KNOWN)
 def test_every_stable_state_leaks(run):
     function = FUNCTIONS[run.cells[0]]
-    states = {"".join(map(str, vector)) + f"_{state}" for vector, state in function.stable_pairs()}
+    states = {"".join(map(str, vector)) + f"_{state}" for vector, (state,) in function.stable_pairs()}
     text = run.deck.read_text()
     for prefix in (run.versus.ours, run.versus.kit):
         assert set(re.findall(rf"(?m)^vleak_{prefix}_(\d+_\d) ", text)) == states

@@ -194,8 +194,8 @@ def test_deck_bounds_the_transient(cases, tmp_path):
     assert "set num_threads=1" in text and ".options gmin=1e-15" in text
     assert f"stop after {widths.STEP_LIMIT_PER_PHASE * (len(route) + 1)}" in text
     assert text.count("\ntran ") == 1 and text.count("\nop\n") == 10
-    assert "Cload y 0 5.000000e-15" in text
-    assert ".nodeset v(y)={state*vdd} v(xdut.x)={(1-state)*vdd}" in text
+    assert "Cload_y y 0 5.000000e-15" in text
+    assert ".nodeset v(y)={state_y*vdd} v(xdut.x)={(1-state_y)*vdd}" in text
     assert "Xdut a b reset_b 0 0 vpb vpwr y c2rn_1" in text
     assert ".param vdd=0.4 " in text and ".temp 100" in text
 
@@ -330,7 +330,7 @@ def test_unsettled_output_fails(real_run, tmp_path):
 def test_operating_point_that_lost_its_state_fails(real_run, tmp_path):
     job = copied(real_run, tmp_path)
     function = job.function
-    number = function.stable_pairs().index(((0, 1), 1))
+    number = function.stable_pairs().index(((0, 1), (1,)))
 
     def flip(lines):
         names, words = lines[0].split(), lines[1].split()

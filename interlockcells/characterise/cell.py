@@ -1,3 +1,4 @@
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +23,7 @@ class Table:
 class Arc:
     pin: str
     rising: bool  # input edge
+    output: str
     output_rising: bool
     side_states: list[str]
     delay: Table
@@ -45,7 +47,7 @@ class CellData:
     arcs: list[Arc] = field(default_factory=list)
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pF, rise and fall
     input_power: list[InputPower] = field(default_factory=list)
-    leakage: dict[tuple[tuple[int, ...], int], float] = field(default_factory=dict)  # nW
+    leakage: dict[tuple[tuple[int, ...], tuple[int, ...]], float] = field(default_factory=dict)  # nW
     pulse_widths: list[pulse.PulseWidth] = field(default_factory=list)
 
 
@@ -87,14 +89,16 @@ def merge(function: Function, corner: Corner, results: list[ShareResult]) -> Sha
 
 # ASSEMBLY
 
-def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], attribute: str) -> list[list[float]]:
+def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], output: str,
+           value: Callable[[measure.EdgeFigures], float]) -> list[list[float]]:
+    """A figure of the side state that is slowest to output, at each point."""
     rows = []
     for slew in deck.SLEWS:
         row = []
         for load in deck.LOADS:
             point = Point(slew, load)
-            _, figures = measure.slowest([(name, figures[point]) for name, figures in results])
-            row.append(getattr(figures, attribute))
+            _, figures = measure.slowest([(name, figures[point]) for name, figures in results], output)
+            row.append(value(figures))
         rows.append(row)
     return rows
 
@@ -115,24 +119,30 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
     # DELAY ARCS
     for pin in function.inputs:
         for rising in (True, False):
-            side = function.arcs(pin, rising)
-            if not side:
-                continue
-            outputs = {edge.output_rising for edge in side}
-            if len(outputs) != 1:
-                raise measure.MeasureError(f"{function.cell}: {pin} {'rise' if rising else 'fall'} moves the output both ways")
-            named = [(function.tag(edge), figures_of(edge)) for edge in side]
-            data.arcs.append(
-                Arc(
-                    pin,
-                    rising,
-                    outputs.pop(),
-                    [name for name, _ in named],
-                    Table(_table(named, "delay")),
-                    Table(_table(named, "transition")),
-                    Table(_table(named, "energy")),
+            for output in function.outputs:
+                side = function.arcs(pin, rising, output)
+                if not side:
+                    continue
+                directions = {function.switching(edge)[output] for edge in side}
+                if len(directions) != 1:
+                    raise measure.MeasureError(f"{function.cell}: {pin} {'rise' if rising else 'fall'} moves {output} both ways")
+                named = [(function.tag(edge), figures_of(edge)) for edge in side]
+
+                # An edge that switches two outputs (the mutex's hand-over) gives each of their
+                # tables half its energy, so that a power tool that adds both counts it once.
+                energy = _table(named, output, lambda figures: figures.energy / len(figures.delays))
+                data.arcs.append(
+                    Arc(
+                        pin,
+                        rising,
+                        output,
+                        directions.pop(),
+                        [name for name, _ in named],
+                        Table(_table(named, output, lambda figures: figures.delays[output])),
+                        Table(_table(named, output, lambda figures: figures.transitions[output])),
+                        Table(energy),
+                    )
                 )
-            )
 
     # PIN CAPACITANCE
     for pin in function.inputs:

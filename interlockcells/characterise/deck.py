@@ -16,9 +16,12 @@ RAMP_PER_SLEW = 1 / 0.6  # full-swing ramp of a 20-80% slew
 PREFIX_RAMP = 0.05  # ns, side inputs that set up the state
 SETTLE = 1.0  # ns, at the smallest load
 SETTLE_PER_PF = 100.0  # ns, output RC at the slow corner with margin
+# The mutex's grants pull up through two 0.42 um pfets in series. On the schematic at ss
+# and the largest load G1 rises in 9.5 ns and settles 26 ns after the request, where the
+# common rate would allow 16.6 ns.
+SETTLE_PER_PF_OF = {"mutex2_1": 400.0}
 QUIET_LOAD = LOADS[0]
 MAX_STEPS = 100000  # timepoints of one transient
-LOAD_CURRENT = "@cload[i]"  # saved, so that every point can show its load
 
 # MAX STEP
 
@@ -70,9 +73,10 @@ class Point:
     def ramp(self) -> float:
         return self.slew * RAMP_PER_SLEW
 
-    @property
-    def settle(self) -> float:
-        return SETTLE + SETTLE_PER_PF * self.load
+
+def settle(function: Function, point: Point) -> float:
+    """Time in ns between input changes, long enough for the outputs to settle."""
+    return SETTLE + SETTLE_PER_PF_OF.get(function.cell, SETTLE_PER_PF) * point.load
 
 
 @dataclass(frozen=True)
@@ -114,8 +118,8 @@ def sequence(function: Function, edge: Edge) -> list[tuple[int, ...]]:
 def timing(function: Function, job: EdgePoint) -> tuple[float, float]:
     """Measured edge start and transient stop, in ns."""
     point = job.point
-    start = (len(sequence(function, job.edge)) - 1) * point.settle
-    return start, start + point.ramp + point.settle
+    start = (len(sequence(function, job.edge)) - 1) * settle(function, point)
+    return start, start + point.ramp + settle(function, point)
 
 
 def grid() -> list[Point]:
@@ -141,7 +145,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 def instance(function: Function, netlist: Path) -> str:
     ports = subckt_ports(netlist, function.cell)
-    signals = set(function.inputs) | {function.output}
+    signals = set(function.inputs) | set(function.outputs)
     missing = (signals | set(SUPPLIES)) - set(ports)
     if missing:
         raise DeckError(f"{netlist}: .subckt {function.cell} lacks ports {' '.join(sorted(missing))}")
@@ -151,6 +155,20 @@ def instance(function: Function, netlist: Path) -> str:
 
 def storage_probe(name: str) -> str:
     return f"v(xdut.{name})"
+
+
+# Every output takes the point's load, as in the sign-off's own runs.
+def load_name(output: str) -> str:
+    return f"cload_{output.lower()}"
+
+
+def load_current(output: str) -> str:
+    """Saved, so that every point can show its loads."""
+    return f"@{load_name(output)}[i]"
+
+
+def state_parameter(output: str) -> str:
+    return f"state_{output.lower()}"
 
 
 # SHARE DECK
@@ -170,7 +188,7 @@ def pwl(function: Function, job: EdgePoint, pin: str, vdd: float) -> list[float]
         if before == after:
             continue
         measured = step == len(vectors) - 1
-        start = step * point.settle * 1e-9
+        start = step * settle(function, point) * 1e-9
         ramp = (point.ramp if measured else PREFIX_RAMP) * 1e-9
         words += [start, before * vdd, start + ramp, after * vdd]
     return words
@@ -182,48 +200,55 @@ def _vector(words: list[float]) -> str:
 
 def probes(function: Function) -> str:
     pins = [pin.lower() for pin in function.inputs]
-    output = function.output.lower()
     return " ".join(
-        [*(f"v({pin})" for pin in pins), f"v({output})", "i(vpwr)", "i(vpb)", *(f"i(v{pin})" for pin in pins), LOAD_CURRENT]
+        [*(f"v({pin})" for pin in pins), *(f"v({output.lower()})" for output in function.outputs), "i(vpwr)", "i(vpb)",
+         *(f"i(v{pin})" for pin in pins), *(load_current(output) for output in function.outputs)]
     )
 
 
 def leakage_probes(function: Function) -> str:
-    output = function.output.lower()
-    return " ".join(["i(vpwr)", "i(vpb)", f"v({output})"] + [storage_probe(name) for name, _ in function.storage])
+    outputs = [f"v({output.lower()})" for output in function.outputs]
+    return " ".join(["i(vpwr)", "i(vpb)", *outputs] + [storage_probe(name) for name, _, _ in function.storage])
 
 
-def fixture(function: Function, corner: Corner, netlist: Path, options: str, title: str, state: int,
+def fixture(function: Function, corner: Corner, netlist: Path, options: str, title: str, state: tuple[int, ...],
             load: float) -> list[str]:
-    """Title, models, supplies, a source for each input at its level parameter, the cell and its load (F)."""
+    """Title, models, supplies, a source for each input at its level parameter, the cell and a load (F) on each output."""
+    states = " ".join(f"{state_parameter(output)}={level}" for output, level in zip(function.outputs, state))
     lines = [
         title,
         deck_header(corner.process, corner.temperature, options),
         f'.include "{Path(netlist).resolve()}"',
-        f".param vdd={corner.vdd:g} state={state} " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
+        f".param vdd={corner.vdd:g} {states} " + " ".join(f"level_{pin.lower()}=0" for pin in function.inputs),
         "VPWR vpwr 0 {vdd}",
         "VPB vpb 0 {vdd}",
     ]
     for pin in function.inputs:
         level = f"{{level_{pin.lower()}*vdd}}"
         lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
-    return lines + [instance(function, netlist), f"Cload {function.output.lower()} 0 {load:.6e}"]
+    lines.append(instance(function, netlist))
+    return lines + [f"{load_name(output).capitalize()} {output.lower()} 0 {load:.6e}" for output in function.outputs]
+
+
+def nodeset(function: Function) -> str:
+    """Each output and storage node at the level of its state parameter."""
+    levels = [f"v({output.lower()})={{{state_parameter(output)}*vdd}}" for output in function.outputs]
+    for name, output, inverted in function.storage:
+        level = f"(1-{state_parameter(output)})" if inverted else state_parameter(output)
+        levels.append(f"{storage_probe(name)}={{{level}*vdd}}")
+    return ".nodeset " + " ".join(levels)
 
 
 def share_deck(share: Share) -> str:
     function, corner = share.function, share.corner
     vdd = corner.vdd
-    output = function.output.lower()
-    lines = fixture(function, corner, share.netlist, share.options, f"* {function.cell} {corner.label} {share.name}", 0,
-                    QUIET_LOAD * 1e-12)
+    lines = fixture(function, corner, share.netlist, share.options, f"* {function.cell} {corner.label} {share.name}",
+                    (0,) * len(function.outputs), QUIET_LOAD * 1e-12)
 
     # The nodeset picks the stored state of a leakage operating point. Every transient
     # starts from a vector that forces the state, where it is only a first guess.
-    nodeset = [f"v({output})={{state*vdd}}"]
-    for name, inverted in function.storage:
-        nodeset.append(f"{storage_probe(name)}={{(1-state)*vdd}}" if inverted else f"{storage_probe(name)}={{state*vdd}}")
-    lines.append(".nodeset " + " ".join(nodeset))
-    lines.append(f".save all {LOAD_CURRENT}")
+    lines.append(nodeset(function))
+    lines.append(".save all " + " ".join(load_current(output) for output in function.outputs))
 
     # TRANSIENT POINTS
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"stop after {MAX_STEPS}"]
@@ -231,7 +256,7 @@ def share_deck(share: Share) -> str:
         _, stop = timing(function, job)
         lines += [
             f"* {function.tag(job.edge)} slew {job.point.slew:g} load {job.point.load:g}",
-            f"alter cload c={job.point.load * 1e-12:.6e}",
+            *(f"alter {load_name(output)} c={job.point.load * 1e-12:.6e}" for output in function.outputs),
             *(f"alter @v{pin.lower()}[pwl] = [ {_vector(pwl(function, job, pin, vdd))} ]" for pin in function.inputs),
             f"tran {_seconds(stop / 1000)} {_seconds(stop)} 0 {share.rule.step(job.point):.4e}",
             f"wrdata {point_file(number)} {probes(function)}",
@@ -248,7 +273,8 @@ def share_deck(share: Share) -> str:
             lines.append(f"* {prefix} {function.describe(vector, state)}")
             for pin, value in zip(function.inputs, vector):
                 lines.append(f"alterparam level_{pin.lower()}={value}")
-            lines += [f"alterparam state={state}", "reset"]
+            lines += [f"alterparam {state_parameter(output)}={level}" for output, level in zip(function.outputs, state)]
+            lines.append("reset")
             if gmin is not None:
                 lines.append(f"option gmin={gmin:g}")
             lines += ["op", f"wrdata {leakage_file(prefix, number)} {leakage_probes(function)}", "destroy all"]

@@ -124,57 +124,68 @@ def integral(time: np.ndarray, values: np.ndarray, start: float, end: float) -> 
 
 @dataclass(frozen=True)
 class EdgeFigures:
-    delay: float | None  # ns
-    transition: float | None  # ns
-    energy: float  # pJ, less leakage and, on a rising output, the charge that the load takes from the supply
+    delays: dict[str, float]  # ns by output that switches
+    transitions: dict[str, float]  # ns by output that switches
+    energy: float  # pJ, less leakage and the charge that the loads of rising outputs take from the supply
     capacitance: float  # pF, input charge over swing
 
 
 def edge_figures(
     columns: dict[str, np.ndarray],
     pin: str,
-    output: str,
+    outputs: dict[str, bool | None],
     vdd: float,
     rising: bool,
-    output_rising: bool | None,
     start: float,
     ramp: float,
     load: float,
     source: str,
     leakage: float,
 ) -> EdgeFigures:
-    """Figures of one input edge; times in ns, load in pF, leakage in W; output_rising None for a quiet edge.
+    """Figures of one input edge; times in ns, load in pF on every output, leakage in W.
 
-    Leakage comes from the operating point of the state before the edge. The supply current
-    just before the edge is no measure of it: it still carries the tail of the last edge and,
-    at a coarse step, the trapezoidal rule's ringing.
+    outputs gives every output of the cell, True where it rises, False where it falls and
+    None where it must hold. Leakage comes from the operating point of the state before
+    the edge. The supply current just before the edge is no measure of it: it still
+    carries the tail of the last edge and, at a coarse step, the trapezoidal rule's ringing.
     """
     time = column(columns, "time", source) * 1e9
     pin_voltage = column(columns, f"v({pin.lower()})", source)
-    output_voltage = column(columns, f"v({output.lower()})", source)
+    voltages = {output: column(columns, f"v({output.lower()})", source) for output in outputs}
     supply_power = -vdd * (column(columns, "i(vpwr)", source) + column(columns, "i(vpb)", source))
     pin_current = -column(columns, f"i(v{pin.lower()})", source)
     if time[-1] < start + ramp:
         raise MeasureError(f"{source}: run ends at {time[-1]:g} ns, before the edge ends")
 
     try:
-        if output_rising is None:
-            low, high = output_voltage[time >= start].min(), output_voltage[time >= start].max()
-            if high - low > QUIET_SWING * vdd:
-                raise MeasureError(f"output moves by {(high - low) / vdd:.0%} of the supply on a quiet edge")
-            measured_delay = measured_transition = None
-            end = start + ramp + QUIET_WINDOW
-        else:
-            measured_delay = delay(time, pin_voltage, output_voltage, vdd, rising, output_rising, start)
-            measured_transition = transition(time, output_voltage, vdd, output_rising, start)
-            end = max(start + ramp, settled(time, output_voltage, vdd, output_rising, start))
-            end = min(end + measured_transition, time[-1])
+        # HELD OUTPUTS
+        kind = "a quiet edge" if all(value is None for value in outputs.values()) else "an edge that holds it"
+        for output, output_rising in outputs.items():
+            if output_rising is None:
+                after = voltages[output][time >= start]
+                low, high = after.min(), after.max()
+                if high - low > QUIET_SWING * vdd:
+                    raise MeasureError(f"{output} moves by {(high - low) / vdd:.0%} of the supply on {kind}")
+
+        # SWITCHING OUTPUTS
+        # The window ends when the last of them has settled.
+        delays, transitions, ends = {}, {}, []
+        for output, output_rising in outputs.items():
+            if output_rising is None:
+                continue
+            voltage = voltages[output]
+            delays[output] = delay(time, pin_voltage, voltage, vdd, rising, output_rising, start)
+            transitions[output] = transition(time, voltage, vdd, output_rising, start)
+            ends.append(max(start + ramp, settled(time, voltage, vdd, output_rising, start)) + transitions[output])
+        end = min(max(ends), time[-1]) if ends else start + ramp + QUIET_WINDOW
+
         energy = integral(time, supply_power, start, end) - leakage * (end - start)  # W ns
         energy = energy * 1e3  # pJ
-        if output_rising:
-            # The load's own charge, as far as the output has risen by the window's end.
-            swing = np.interp(end, time, output_voltage) - np.interp(start, time, output_voltage)
-            energy -= load * vdd * swing
+        for output, output_rising in outputs.items():
+            if output_rising:
+                # The load's own charge, as far as the output has risen by the window's end.
+                swing = np.interp(end, time, voltages[output]) - np.interp(start, time, voltages[output])
+                energy -= load * vdd * swing
         charge = integral(time, pin_current, start, end) * 1e3  # pC
     except MeasureError as error:
         raise MeasureError(f"{source}: {error}") from None
@@ -182,7 +193,7 @@ def edge_figures(
     capacitance = charge / vdd if rising else -charge / vdd
     if capacitance <= 0:
         raise MeasureError(f"{source}: input charge {charge:g} pC has the wrong sign for a {'rising' if rising else 'falling'} edge")
-    return EdgeFigures(measured_delay, measured_transition, energy, capacitance)
+    return EdgeFigures(delays, transitions, energy, capacitance)
 
 
 def load(columns: dict[str, np.ndarray], output: str, current: str, source: str) -> float:
@@ -197,23 +208,23 @@ def load(columns: dict[str, np.ndarray], output: str, current: str, source: str)
     return float(np.sum(charge * excursion) / np.sum(excursion**2) * 1e12)
 
 
-def check_state(output: float, state: int, vdd: float, what: str) -> None:
+def check_state(voltage: float, level: int, vdd: float, what: str, output: str = "the output") -> None:
     """An operating point must hold the state that its nodeset asked for."""
-    if abs(output - state * vdd) > STATE_TOLERANCE * vdd:
-        raise MeasureError(f"{what} settles with the output at {output:.3g} V")
+    if abs(voltage - level * vdd) > STATE_TOLERANCE * vdd:
+        raise MeasureError(f"{what} settles with {output} at {voltage:.3g} V")
 
 
 # WORST OF SIDE STATES
 
-def slowest(candidates: list[tuple[str, EdgeFigures]]) -> tuple[str, EdgeFigures]:
-    """The side state with the largest delay; the first of equals."""
+def slowest(candidates: list[tuple[str, EdgeFigures]], output: str) -> tuple[str, EdgeFigures]:
+    """The side state with the largest delay to output; the first of equals."""
     if not candidates:
         raise MeasureError("no side state to choose from")
+    if any(output not in figures.delays for _, figures in candidates):
+        raise MeasureError(f"slowest: a candidate has no delay to {output}")
     best = candidates[0]
     for candidate in candidates[1:]:
-        if candidate[1].delay is None or best[1].delay is None:
-            raise MeasureError("slowest: a candidate has no delay")
-        if candidate[1].delay > best[1].delay:
+        if candidate[1].delays[output] > best[1].delays[output]:
             best = candidate
     return best
 

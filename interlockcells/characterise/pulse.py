@@ -45,8 +45,8 @@ class PulseError(RuntimeError):
 class PulsePin:
     pin: str
     level: int  # level that forces the state
-    forced: int  # the state it forces
-    starts: tuple[tuple[tuple[int, ...], int], ...]  # stable pairs that the pulse leaves
+    forced: tuple[int, ...]  # the state it forces
+    starts: tuple[tuple[tuple[int, ...], tuple[int, ...]], ...]  # stable pairs that the pulse leaves
 
     @property
     def low(self) -> bool:
@@ -78,7 +78,7 @@ class PulseJob:
     points: list[Point]
     name: str = "pulse"
 
-    def cases(self) -> list[tuple[str, tuple[tuple[int, ...], int], Point]]:
+    def cases(self) -> list[tuple[str, tuple[tuple[int, ...], tuple[int, ...]], Point]]:
         return [(pulse.pin, start, point) for pulse in pulse_pins(self.function)
                 for start in pulse.starts for point in self.points]
 
@@ -86,7 +86,7 @@ class PulseJob:
 @dataclass
 class PulseResult:
     name: str
-    brackets: dict[tuple[str, tuple[tuple[int, ...], int], Point], Bracket] = field(default_factory=dict)
+    brackets: dict[tuple[str, tuple[tuple[int, ...], tuple[int, ...]], Point], Bracket] = field(default_factory=dict)
     cpu: float = 0.0  # s of ngspice, user and system
     wall: float = 0.0  # s
     trials: int = 0  # transients
@@ -107,24 +107,24 @@ def pulse_pins(function: Function) -> list[PulsePin]:
     """Pins with a level that forces the state, and the stable pairs that a pulse to that level disturbs.
 
     A data input can force the state too (A low in c2p_1), so a pin only counts when the
-    other inputs can set both states while it is inactive.
+    other inputs can set more than one state while it is inactive.
     """
-    pairs = set(function.stable_pairs())
+    pairs = function.stable_pairs()
     vectors = list(product((0, 1), repeat=len(function.inputs)))
     found = []
     for position, pin in enumerate(function.inputs):
         for level in (0, 1):
             active = [vector for vector in vectors if vector[position] == level]
-            forced = {function.next_state(vector, state) for vector in active for state in (0, 1)}
-            if len(forced) != 1:
+            forced = {function.forced(vector) for vector in active}
+            if len(forced) != 1 or None in forced:
                 continue
             forced = forced.pop()
             inactive = [vector for vector in vectors if vector[position] != level]
-            if {function.next_state(vector, 0) for vector in inactive if function.forces(vector)} != {0, 1}:
+            if len({function.forced(vector) for vector in inactive} - {None}) < 2:
                 continue
             starts = tuple(
-                (vector, 1 - forced) for vector in inactive
-                if (vector, forced) in pairs and (vector, 1 - forced) in pairs
+                (vector, state) for vector, state in pairs
+                if vector[position] != level and state != forced and (vector, forced) in pairs
             )
             if starts:
                 found.append(PulsePin(pin, level, forced, starts))
@@ -185,20 +185,20 @@ def pulse_shape(start: float, width: float, ramp: float, inactive: float, active
     return [word for pair in zip(times, levels) for word in pair]
 
 
-def stimulus(function: Function, pulse: PulsePin, start: tuple[tuple[int, ...], int], point: Point,
+def stimulus(function: Function, pulse: PulsePin, start: tuple[tuple[int, ...], tuple[int, ...]], point: Point,
              width: float, vdd: float) -> tuple[dict[str, list[float]], float]:
     """pwl words of each input in ns and V, and the start of the pulse in ns."""
     path = function.paths().get(start)
     if path is None:
         raise PulseError(f"{function.cell}: {function.describe(*start)} cannot be reached")
-    begin = len(path) * point.settle
+    begin = len(path) * deck.settle(function, point)
     words = {}
     for position, pin in enumerate(function.inputs):
         pin_words = [0.0, path[0][position] * vdd]
         for step in range(1, len(path)):
             before, after = path[step - 1][position], path[step][position]
             if before != after:
-                moment = step * point.settle
+                moment = step * deck.settle(function, point)
                 pin_words += [moment, before * vdd, moment + deck.PREFIX_RAMP, after * vdd]
         if pin == pulse.pin:
             pin_words += pulse_shape(begin, width, point.ramp, (1 - pulse.level) * vdd, pulse.level * vdd)
@@ -211,22 +211,23 @@ def _vector(words: list[float]) -> str:
     return " ".join(f"{word if index % 2 else word * 1e-9:.9g}" for index, word in enumerate(words))
 
 
-def trial_commands(function: Function, pulse: PulsePin, start: tuple[tuple[int, ...], int], point: Point,
+def trial_commands(function: Function, pulse: PulsePin, start: tuple[tuple[int, ...], tuple[int, ...]], point: Point,
                    width: float, vdd: float, number: int) -> list[str]:
     words, begin = stimulus(function, pulse, start, point, width, vdd)
     read = begin + point.ramp + width + WATCH
     stop = read + TAIL
-    pin, output = pulse.pin.lower(), function.output.lower()
+    (output,) = function.outputs
+    pin = pulse.pin.lower()
     leading, trailing = ("fall", "rise") if pulse.low else ("rise", "fall")
     middle = vdd / 2
     return [
-        f"alter cload c={point.load * 1e-12:.6e}",
+        f"alter {deck.load_name(output)} c={point.load * 1e-12:.6e}",
         *(f"alter @v{name.lower()}[pwl] = [ {_vector(values)} ]" for name, values in words.items()),
         f"tran {stop / 1000 * 1e-9:.6e} {stop * 1e-9:.6e} 0 {deck.CHARACTERISATION.step(point):.4e}",
-        f"meas tran pulse_held find v({output}) at={begin * 1e-9:.9g}",
+        f"meas tran pulse_held find v({output.lower()}) at={begin * 1e-9:.9g}",
         f"meas tran pulse_width trig v({pin}) val={middle:g} td={begin * 1e-9:.9g} {leading}=1"
         f" targ v({pin}) val={middle:g} td={begin * 1e-9:.9g} {trailing}=1",
-        f"meas tran pulse_final find v({output}) at={read * 1e-9:.9g}",
+        f"meas tran pulse_final find v({output.lower()}) at={read * 1e-9:.9g}",
         f"echo {RESULT} {number} $&pulse_held $&pulse_width $&pulse_final",
         "destroy all",
     ]
@@ -349,6 +350,8 @@ class Session:
 
 def job(function: Function, corner: Corner, netlist: Path, options: str,
         points: list[Point] | None = None) -> PulseJob:
+    if len(function.outputs) != 1:
+        raise PulseError(f"{function.cell}: pulse widths are read on one output, and it has {len(function.outputs)}")
     return PulseJob(function, corner, netlist, options, points or [*LIBERTY_POINTS, LOAD_POINT],
                     name=f"{function.cell}_{corner.name}_pulse")
 
@@ -363,7 +366,8 @@ def session_deck(job: PulseJob) -> str:
         f"VPB vpb 0 {corner.vdd:g}",
         *(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in function.inputs),
         deck.instance(function, job.netlist),
-        f"Cload {function.output.lower()} 0 {deck.QUIET_LOAD * 1e-12:.6e}",
+        *(f"{deck.load_name(output).capitalize()} {output.lower()} 0 {deck.QUIET_LOAD * 1e-12:.6e}"
+          for output in function.outputs),
         ".end",
         "",
     ]
@@ -396,13 +400,13 @@ def run(job: PulseJob, folder: Path) -> PulseResult:
                         result.trials += 1
                         commands = trial_commands(function, pulse, start, point, width, vdd, result.trials)
                         trial = read_trial(session.command(commands), result.trials, str(session.source))
-                        if abs(trial.held - start[1] * vdd) > STATE_TOLERANCE * vdd:
+                        if abs(trial.held - start[1][0] * vdd) > STATE_TOLERANCE * vdd:
                             raise PulseError(f"the output is at {trial.held:.3g} V before the pulse")
                         if abs(trial.width - width) > WIDTH_TOLERANCE * width:
                             raise PulseError(f"a {width:g} ns request gave a {trial.width:g} ns pulse")
                         if min(trial.final, vdd - trial.final) > STATE_TOLERANCE * vdd:
                             raise PulseError(f"the output is at {trial.final:.3g} V {WATCH:g} ns after the pulse")
-                        reset = abs(trial.final - pulse.forced * vdd) < vdd / 2
+                        reset = abs(trial.final - pulse.forced[0] * vdd) < vdd / 2
                         rows.append(
                             f"{pulse.pin} {function.when(*start)} {point.slew:g} {point.load:g} {width:.6g}"
                             f" {trial.held:.4g} {trial.width:.6g} {trial.final:.4g} {int(reset)}"

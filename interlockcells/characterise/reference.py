@@ -163,9 +163,10 @@ def run(netlists: Path, folder: Path, count: int | None = None) -> list[Row]:
         rule = share.name.split(f"_{share.corner.name}_", 1)[1]
         for job in share.points:
             figures = result.figures[(share.function.tag(job.edge), job.point)]
+            (output,) = share.function.switching(job.edge)
             rows.append(Row(rule, share.function.cell, share.corner.name, share.function.tag(job.edge),
                             job.point.slew, job.point.load,
-                            (figures.delay, figures.transition, figures.energy, figures.capacitance)))
+                            (figures.delays[output], figures.transitions[output], figures.energy, figures.capacitance)))
         print(f"{share.name}: {result.cpu:.1f} s of ngspice CPU for {result.points} points")
     return rows
 

@@ -30,8 +30,8 @@ class RunError(RuntimeError):
 class ShareResult:
     name: str
     figures: dict[tuple[str, Point], measure.EdgeFigures] = field(default_factory=dict)  # by (edge tag, point)
-    leakage: dict[tuple[tuple[int, ...], int], float] = field(default_factory=dict)  # nW by (vector, state)
-    lower_gmin: dict[tuple[tuple[int, ...], int], float] = field(default_factory=dict)
+    leakage: dict[tuple[tuple[int, ...], tuple[int, ...]], float] = field(default_factory=dict)  # nW by (vector, state)
+    lower_gmin: dict[tuple[tuple[int, ...], tuple[int, ...]], float] = field(default_factory=dict)
     cpu: float = 0.0  # s of ngspice, user and system
     points: int = 0  # transient points
 
@@ -108,8 +108,9 @@ def edge_result(function: Function, corner: Corner, job: EdgePoint, path: Path, 
     pin = measure.column(columns, f"v({edge.pin.lower()})", str(path))
     vdd = corner.vdd
     try:
-        slew = measure.transition(time, pin, vdd, edge.rising, start - point.settle / 2)
-        middle = measure.crossing(time, pin, measure.DELAY_LEVEL * vdd, edge.rising, start - point.settle / 2)
+        before = start - deck.settle(function, point) / 2
+        slew = measure.transition(time, pin, vdd, edge.rising, before)
+        middle = measure.crossing(time, pin, measure.DELAY_LEVEL * vdd, edge.rising, before)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: measured input: {error}") from None
     expected = start + point.ramp * measure.DELAY_LEVEL
@@ -118,17 +119,18 @@ def edge_result(function: Function, corner: Corner, job: EdgePoint, path: Path, 
             f"{path}: input {edge.pin} crosses half the supply at {middle:g} ns with a {slew:g} ns slew,"
             f" not at {expected:g} ns with {point.slew:g} ns"
         )
-    charged = measure.load(columns, function.output, deck.LOAD_CURRENT, str(path))
-    tolerance = LOAD_TOLERANCE if edge.switches else QUIET_LOAD_TOLERANCE
-    if abs(charged - point.load) > tolerance * point.load:
-        raise measure.MeasureError(f"{path}: the output charges {charged:.4g} pF, not {point.load:.4g} pF")
+    switching = function.switching(edge)
+    for output in function.outputs:
+        charged = measure.load(columns, output, deck.load_current(output), str(path))
+        tolerance = LOAD_TOLERANCE if output in switching else QUIET_LOAD_TOLERANCE
+        if abs(charged - point.load) > tolerance * point.load:
+            raise measure.MeasureError(f"{path}: the output charges {charged:.4g} pF, not {point.load:.4g} pF ({output})")
     return measure.edge_figures(
         columns,
         edge.pin,
-        function.output,
+        {output: switching.get(output) for output in function.outputs},
         vdd,
         edge.rising,
-        edge.output_rising if edge.switches else None,
         start,
         point.ramp,
         point.load,
@@ -142,8 +144,9 @@ def leakage_result(function: Function, vdd: float, folder: Path, prefix: str) ->
     for number, (vector, state) in enumerate(function.stable_pairs()):
         path = folder / deck.leakage_file(prefix, number)
         columns = measure.read_columns(path)
-        output = float(measure.column(columns, f"v({function.output.lower()})", str(path))[0])
-        measure.check_state(output, state, vdd, f"{path}: {function.describe(vector, state)}")
+        for output, level in zip(function.outputs, state):
+            voltage = float(measure.column(columns, f"v({output.lower()})", str(path))[0])
+            measure.check_state(voltage, level, vdd, f"{path}: {function.describe(vector, state)}", output)
         current = measure.column(columns, "i(vpwr)", str(path))[0] + measure.column(columns, "i(vpb)", str(path))[0]
         power[(vector, state)] = -vdd * float(current) * 1e9
         if power[(vector, state)] < 0:

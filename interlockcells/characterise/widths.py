@@ -228,7 +228,7 @@ def core_widths(text: str, cell: str, source: str = "netlist") -> dict[str, list
 
 # INPUT SEQUENCE
 
-def after(function: Function, edge: Edge) -> tuple[tuple[int, ...], int]:
+def after(function: Function, edge: Edge) -> tuple[tuple[int, ...], tuple[int, ...]]:
     index = function.inputs.index(edge.pin)
     flipped = tuple(value ^ (position == index) for position, value in enumerate(edge.vector))
     return flipped, edge.next_state
@@ -259,7 +259,7 @@ def _shortest(function: Function, outgoing: dict, source: tuple, goal) -> list[E
 
 
 @lru_cache(maxsize=None)
-def walk(function: Function) -> tuple[tuple[tuple[int, ...], int], tuple[Edge, ...]]:
+def walk(function: Function) -> tuple[tuple[tuple[int, ...], tuple[int, ...]], tuple[Edge, ...]]:
     """Start pair and a closed sequence of edges that takes every edge out of every stable pair at least once.
 
     It starts at the first vector that forces the state from power-up and goes, each time,
@@ -282,9 +282,10 @@ def walk(function: Function) -> tuple[tuple[tuple[int, ...], int], tuple[Edge, .
     return start, tuple(route)
 
 
-def state_tag(function: Function, pair: tuple[tuple[int, ...], int]) -> str:
+def state_tag(function: Function, pair: tuple[tuple[int, ...], tuple[int, ...]]) -> str:
     vector, state = pair
-    return "_".join([f"{pin}{value}" for pin, value in zip(function.inputs, vector)] + [f"{function.output}{state}"])
+    return "_".join([f"{pin}{value}" for pin, value in zip(function.inputs, vector)]
+                    + [f"{output}{level}" for output, level in zip(function.outputs, state)])
 
 
 # DECK
@@ -333,7 +334,7 @@ def transient_probes(function: Function) -> list[str]:
     pins = [pin.lower() for pin in function.inputs]
     return [
         *(f"v({pin})" for pin in pins),
-        f"v({function.output.lower()})",
+        f"v({OUTPUT.lower()})",
         deck.storage_probe(STORAGE),
         "i(vpwr)",
         "i(vpb)",
@@ -342,7 +343,7 @@ def transient_probes(function: Function) -> list[str]:
 
 
 def leakage_probes(function: Function) -> list[str]:
-    return ["i(vpwr)", "i(vpb)", f"v({function.output.lower()})", deck.storage_probe(STORAGE)]
+    return ["i(vpwr)", "i(vpb)", f"v({OUTPUT.lower()})", deck.storage_probe(STORAGE)]
 
 
 def leakage_file(number: int) -> str:
@@ -353,11 +354,10 @@ def write_deck(job: Job, options: str) -> str:
     function, point = job.function, job.point
     corner = point.corner
     start, route = walk(function)
-    output = function.output.lower()
     phase = point.phase
     lines = deck.fixture(function, corner, job.netlist, options,
                          f"* {function.cell} {job.widths.label} {corner.label}: core widths", start[1], LOAD)
-    lines.append(f".nodeset v({output})={{state*vdd}} {deck.storage_probe(STORAGE)}={{(1-state)*vdd}}")
+    lines.append(deck.nodeset(function))
 
     # TRANSIENT
     # wrdata keeps 9 digits unless told, which is 100 ps at 20 ms, more than the
@@ -381,7 +381,8 @@ def write_deck(job: Job, options: str) -> str:
     for number, (vector, state) in enumerate(function.stable_pairs()):
         lines.append(f"* leakage {function.describe(vector, state)}")
         lines += [f"alterparam level_{pin.lower()}={value}" for pin, value in zip(function.inputs, vector)]
-        lines += [f"alterparam state={state}", "reset", "op"]
+        lines += [f"alterparam {deck.state_parameter(output)}={level}" for output, level in zip(function.outputs, state)]
+        lines += ["reset", "op"]
         lines += [f"wrdata {leakage_file(number)} {' '.join(leakage_probes(function))}", "destroy all"]
     lines += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -425,7 +426,7 @@ def held(value: float, level: int, vdd: float) -> bool:
     return abs(value - level * vdd) <= SETTLED * vdd
 
 
-def read_leakage(job: Job) -> dict[tuple[tuple[int, ...], int], float]:
+def read_leakage(job: Job) -> dict[tuple[tuple[int, ...], tuple[int, ...]], float]:
     """Supply power of each stable pair in pW, from operating points that must have kept the stored state."""
     function, vdd = job.function, job.point.corner.vdd
     power = {}
@@ -433,10 +434,11 @@ def read_leakage(job: Job) -> dict[tuple[tuple[int, ...], int], float]:
         path = job.folder / leakage_file(number)
         columns = read_columns(path)
         what = f"{path}: {function.describe(vector, state)}"
-        output = float(column(columns, f"v({function.output.lower()})", str(path))[0])
+        output = float(column(columns, f"v({OUTPUT.lower()})", str(path))[0])
         storage = float(column(columns, deck.storage_probe(STORAGE), str(path))[0])
-        if not held(output, state, vdd) or not held(storage, 1 - state, vdd):
-            raise WidthsError(f"{what} did not hold its state: {function.output} at {output:.3g} V, {STORAGE} at {storage:.3g} V")
+        (level,) = state
+        if not held(output, level, vdd) or not held(storage, 1 - level, vdd):
+            raise WidthsError(f"{what} did not hold its state: {OUTPUT} at {output:.3g} V, {STORAGE} at {storage:.3g} V")
         current = column(columns, "i(vpwr)", str(path))[0] + column(columns, "i(vpb)", str(path))[0]
         power[(vector, state)] = -vdd * float(current) * 1e12
         if not power[(vector, state)] > 0:
@@ -454,7 +456,7 @@ def read_transient(job: Job, leakage: dict) -> Figures:
     stop = stop_time(job)
     if time[-1] < stop * (1 - STOP_TOLERANCE):
         raise WidthsError(f"{path}: run stopped at {time[-1]:.6g} s of {stop:.6g} s")
-    output = column(columns, f"v({function.output.lower()})", source)
+    output = column(columns, f"v({OUTPUT.lower()})", source)
     storage = column(columns, deck.storage_probe(STORAGE), source)
     start, route = walk(function)
     begins = edge_times(job)
@@ -463,11 +465,11 @@ def read_transient(job: Job, leakage: dict) -> Figures:
     # SETTLING
     pairs = [start] + [after(function, edge) for edge in route]
     for pair, moment in zip(pairs, [begins[0]] + ends):
-        state = pair[1]
+        (state,) = pair[1]
         level, kept = np.interp(moment, time, output), np.interp(moment, time, storage)
         if not held(level, state, vdd) or not held(kept, 1 - state, vdd):
             raise WidthsError(
-                f"{path}: {function.output} at {level:.3g} V and {STORAGE} at {kept:.3g} V at {moment:.6g} s,"
+                f"{path}: {OUTPUT} at {level:.3g} V and {STORAGE} at {kept:.3g} V at {moment:.6g} s,"
                 f" not within {SETTLED:.0%} of their rails for {state_tag(function, pair)}"
             )
 
@@ -484,11 +486,11 @@ def read_transient(job: Job, leakage: dict) -> Figures:
             swung = np.any(output[window] > middle) and np.any(output[window] < middle)
             if not edge.switches:
                 if swung:
-                    raise WidthsError(f"{path}: {function.output} crosses half the supply on the quiet edge {function.tag(edge)}")
+                    raise WidthsError(f"{path}: {OUTPUT} crosses half the supply on the quiet edge {function.tag(edge)}")
                 continue
             reached = measure.crossing(time, output, middle, edge.output_rising, begin)
             if not crossed <= reached <= end:
-                raise WidthsError(f"{path}: {function.output} crosses half the supply at {reached:.6g} s on {function.tag(edge)}, outside {crossed:.6g} to {end:.6g} s")
+                raise WidthsError(f"{path}: {OUTPUT} crosses half the supply at {reached:.6g} s on {function.tag(edge)}, outside {crossed:.6g} to {end:.6g} s")
             delay.setdefault(function.tag(edge), (reached - crossed) * 1e9)
     except measure.MeasureError as error:
         raise WidthsError(f"{path}: {error}") from None

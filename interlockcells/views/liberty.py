@@ -1,6 +1,7 @@
 from interlockcells.characterise import deck
 from interlockcells.characterise.cell import Arc, CellData
 from interlockcells.characterise.corners import Corner
+from interlockcells.characterise.function import Function
 
 INDENT = "    "
 INTERNAL_NODE = "IQ"
@@ -130,6 +131,13 @@ def library(cells: list[CellData], corner: Corner) -> str:
 
 # CELL
 
+def internal_nodes(function: Function) -> list[str]:
+    """IQ for a single output, else I and the output's name."""
+    if len(function.outputs) == 1:
+        return [INTERNAL_NODE]
+    return [f"I{output}" for output in function.outputs]
+
+
 def timing_sense(arcs: list[Arc]) -> str:
     senses = {arc.output_rising == arc.rising for arc in arcs}
     if senses == {True}:
@@ -165,7 +173,8 @@ def cell(writer: Writer, data: CellData) -> None:
         writer.close()
 
     # STATE
-    writer.open("statetable", " ".join(function.inputs), INTERNAL_NODE)
+    nodes = internal_nodes(function)
+    writer.open("statetable", " ".join(function.inputs), " ".join(nodes))
     rows = function.statetable()
     writer.line('table : "' + rows[0] + (", \\" if len(rows) > 1 else '";'))
     for index, text in enumerate(rows[1:], start=1):
@@ -211,23 +220,33 @@ def cell(writer: Writer, data: CellData) -> None:
             writer.close()
         writer.close()
 
-    # OUTPUT
-    writer.open("pin", function.output)
+    # OUTPUTS
+    strays = {arc.output for arc in data.arcs} - set(function.outputs)
+    if strays:
+        raise LibertyError(f"{function.cell}: an arc to {' '.join(sorted(strays))}, which is no output")
+    for output, node in zip(function.outputs, nodes):
+        output_pin(writer, data, output, node)
+    writer.close()
+
+
+def output_pin(writer: Writer, data: CellData, output: str, node: str) -> None:
+    function = data.function
+    writer.open("pin", output)
     writer.attribute("direction", "output")
-    writer.attribute("internal_node", INTERNAL_NODE)
-    writer.attribute("state_function", INTERNAL_NODE)
+    writer.attribute("internal_node", node)
+    writer.attribute("state_function", node)
     writer.attribute("max_capacitance", deck.LOADS[-1])
     writer.attribute("related_ground_pin", "VGND")
     writer.attribute("related_power_pin", "VPWR")
     writer.attribute("power_down_function", "(!VPWR + VGND)")
     for pin in function.inputs:
-        arcs = [arc for arc in data.arcs if arc.pin == pin]
+        arcs = [arc for arc in data.arcs if arc.pin == pin and arc.output == output]
         if not arcs:
             continue
         rising = [arc for arc in arcs if arc.output_rising]
         falling = [arc for arc in arcs if not arc.output_rising]
         if len(rising) > 1 or len(falling) > 1:
-            raise LibertyError(f"{function.cell}: {pin} has more than one arc to each edge of {function.output}")
+            raise LibertyError(f"{function.cell}: {pin} has more than one arc to each edge of {output}")
         writer.open("internal_power")
         writer.attribute("related_pin", pin)
         for group, arc in (("rise_power", rising), ("fall_power", falling)):
@@ -243,5 +262,4 @@ def cell(writer: Writer, data: CellData) -> None:
                 writer.table(delay, "del_1_7_7", arc[0].delay.values)
                 writer.table(slew, "del_1_7_7", arc[0].transition.values)
         writer.close()
-    writer.close()
     writer.close()
