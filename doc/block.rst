@@ -430,9 +430,8 @@ not pass through every expected pin.
 Results
 -------
 
-Figures from ``make block-check`` and ``signoff run`` on the change that
-sized the c2 family, with c2rn_1 the controller of every stage (ORFS on 6
-cores). They are of the block before the merge.
+Figures from ``make block-check CORES=4`` and ``signoff run`` on the change
+that added mutex2_1 and the merge.
 
 .. list-table::
    :header-rows: 1
@@ -440,21 +439,23 @@ cores). They are of the block before the merge.
    * - Figure
      - Value
    * - cells in the netlist
-     - 414: 12 c2rn_1, 6 c2_1, 24 c2p_1, 96 each of dlxtp_1, and2b_1 and
-       xor2_1, 36 dlygate4sd3_1, 24 inv_1, and 12 each of clkinv_2 and buf_2
+     - 454: 12 c2rn_1, 8 c2_1, 24 c2p_1, one mutex2_1, 96 each of dlxtp_1,
+       and2b_1 and xor2_1, 36 dlygate4sd3_1, 33 a22o_1, 24 inv_1, 12 each of
+       clkinv_2 and buf_2, and two each of a21o_1 and buf_4
    * - instances after routing
-     - 953 (with 75 taps and 464 fill cells)
+     - 1007 (with 77 taps and 476 fill cells)
    * - core area
-     - 5850.6 um2, 73% used
+     - 6313.6 um2, 73% used
    * - ORFS wall time
-     - 80 s on 6 cores
+     - 58 s on 4 cores
    * - detailed route
      - 0 violations
    * - signoff routed check
-     - Magic and KLayout DRC clean, LVS 4356 devices match
+     - Magic and KLayout DRC clean, LVS ROUTED_DEVICES devices match
    * - Icarus token runs
-     - 64 tokens pass, functional and with the SDF at tt; with RESET_B held
-       high the run fails with an x on AIN and ROUT, as it must
+     - 64 tokens (32 on each channel) pass, functional and with the SDF at
+       tt, with an immediate and a stalled consumer; with RESET_B held high
+       the run fails with an x on AIN_A, AIN_B and ROUT, as it must
 
 Pin access, every point on li1 with a via to met1, the same for every
 instance of a cell:
@@ -464,32 +465,24 @@ instance of a cell:
 
    * - Cell
      - Instances
-     - A
-     - B
-     - RESET_B
-     - Y
+     - Pins and access points
    * - c2_1
-     - 6
-     - 5
-     - 3
-     -
-     - 6
+     - 8
+     - A 5, B 3, Y 6
    * - c2p_1
      - 24
-     - 5
-     - 3
-     -
-     - 6
+     - A 5, B 3, Y 6
    * - c2rn_1
      - 12
-     - 3
-     - 3
-     - 5
-     - 9
+     - A 3, B 3, RESET_B 5, Y 9
+   * - mutex2_1
+     - 1
+     - R1 3, R2 3, G1 5, G2 5
 
-The least bundled-data margin is 1.75 ns at tt and 3.08 ns at ss, both on
-lane 0's last link to the output. The request path of an inner link is
-about 2.5 ns at tt, against a data path of about 0.7 ns.
+The least bundled-data margin is 0.55 ns at tt and 0.77 ns at ss, both on
+lane 0's link from channel B's grant into stage 1, where the steered data
+and the merged request start together at the grant. The request path of an
+inner link is about 2.5 ns at tt, against a data path of about 0.7 ns.
 
 With admit and launch, a matched delay of buf_2 alone still outlasts the
 datapath, so the planted bug that shortens every dlygate4sd3_1 to 10 ps in
