@@ -54,10 +54,10 @@ module mutex2_1 (
     assign G2 = state[0];
 
     specify
-        (R1 => G1) = (0.394, 0.252);
-        (negedge R2 => (G1 -: R2)) = 0.555;
-        (negedge R1 => (G2 -: R1)) = 0.555;
-        (R2 => G2) = (0.394, 0.252);
+        (R1 => G1) = (0.393, 0.251);
+        (negedge R2 => (G1 -: R2)) = 0.554;
+        (negedge R1 => (G2 -: R1)) = 0.554;
+        (R2 => G2) = (0.393, 0.251);
     endspecify
 endmodule
 `endcelldefine

@@ -145,7 +145,7 @@ plan and the work items. This table gives what covers each now.
    * - 9
      - With its filter sources on VPWR, mutex2_1's bypass fault may stay
        under the 10% overlap limit.
-     - The race on the extracted, bypassed layout gives 15.8 to 22.8%
+     - The race on the extracted, bypassed layout gives 15.4 to 22.7%
        overlap at the four points, so the ``mutex2_1_bypass`` fault is
        caught by the exclusion row (mutex2_1 design note, Race bench).
    * - 10

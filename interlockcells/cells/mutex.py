@@ -4,7 +4,7 @@ from interlockcells import template
 from interlockcells.cells.c2 import (
     CONTACT_TO_NDIFF, CONTACT_TO_PDIFF, CUT, DIFF_COVER, END_COVER, ENDCAP, GATE, HALF_CUT,
     HALF_GATE, LI_COVER, LI_SPACE, LI_WIDTH, N_BOTTOM, N_CONTACT_Y, N_PAD_BOTTOM, N_PAD_TOP, NPC_BANDS,
-    NPC_COVER, NPC_TO_GATE, PAD_END, PAD_SIDE, PITCH, POLY_SPACE, POLY_TO_DIFF, contact, cut,
+    NPC_COVER, NPC_SPACE, NPC_TO_GATE, PAD_END, PAD_SIDE, PITCH, POLY_SPACE, POLY_TO_DIFF, contact, cut,
     gate_contact, gate_line, li1_column, li1_row, li1_track, met1_track, rail_mcon,
 )
 from interlockcells.template import label, rect, snap
@@ -65,7 +65,7 @@ P_PAD_TOP = snap(P_CONTACT_Y + HALF_CUT + LI_COVER)
 P_STRIP = (snap(P_CONTACT_Y - MODEL_WIDTH / 2), snap(P_CONTACT_Y + MODEL_WIDTH / 2))
 GATE_TOP = snap(P_STRIP[1] + ENDCAP)
 EDGE_CLEAR = snap(LI_SPACE + HALF_CUT)  # the kit's cells run li1 along the VPWR rail to their edges
-OTHER_CONTACT = (EDGE_CLEAR, snap(P_STRIP[1] + CONTACT_TO_PDIFF + HALF_CUT))
+OTHER_CONTACT = (snap(NPC_SPACE + NPC_COVER + HALF_CUT), snap(P_STRIP[1] + CONTACT_TO_PDIFF + HALF_CUT))
 OTHER_PAD = (snap(OTHER_CONTACT[1] - HALF_CUT - PAD_END), snap(OTHER_CONTACT[1] + HALF_CUT + PAD_END))
 OTHER_BAR = (OTHER_PAD[0], snap(OTHER_PAD[0] + GATE))
 
@@ -130,13 +130,13 @@ def half(name: str = "mutex2_1_half") -> gf.Component:
     rect(component, "poly.drawing", FILTER_GATE - HALF_GATE, OTHER_BAR[0], LATCH_OTHER_GATE + HALF_GATE, OTHER_BAR[1])
 
     # OTHER O
-    # Its contact stands at the left edge, where the other half's o comes down. The npc runs
-    # to the edge and over the other half's contact row, so that it merges with the npc of a
-    # neighbouring mutex2_1, flipped or not.
+    # The other half's o comes down the left edge to this contact. The contact stands far
+    # enough in that its npc keeps npc.2 from any npc that a neighbour draws to its edge.
     x, y = OTHER_CONTACT
     gate_contact(component, FILTER_GATE, x, y)
-    rect(component, "npc.drawing", 0, y - HALF_CUT - NPC_COVER, x + HALF_CUT + NPC_COVER,
-         template.CELL_HEIGHT - y + HALF_CUT + NPC_COVER)
+    rect(component, "li1.drawing", WIDTH - RISE_X - HALF_CUT, y - HALF_CUT - LI_COVER, x + HALF_CUT, y + HALF_CUT + LI_COVER)
+    rect(component, "npc.drawing", x - HALF_CUT - NPC_COVER, y - HALF_CUT - NPC_COVER, x + HALF_CUT + NPC_COVER,
+         y + HALF_CUT + NPC_COVER)
 
     # OWN R
     gate_contact(component, LATCH_REQUEST_GATE, LATCH_REQUEST_GATE, REQUEST_CONTACT_Y)
