@@ -451,7 +451,7 @@ that added mutex2_1 and the merge.
    * - detailed route
      - 0 violations
    * - signoff routed check
-     - Magic and KLayout DRC clean, LVS ROUTED_DEVICES devices match
+     - Magic and KLayout DRC clean, LVS 4758 devices match
    * - Icarus token runs
      - 64 tokens (32 on each channel) pass, functional and with the SDF at
        tt, with an immediate and a stalled consumer; with RESET_B held high
