@@ -24,7 +24,7 @@ STAGE_TIMES := build/stage_times.txt
 # Runs a stage and adds its wall time to STAGE_TIMES; the status is the stage's.
 timed = start=$$(date +%s); $(2); status=$$?; echo "$(1) $$(( $$(date +%s) - start ))" >> $(STAGE_TIMES); [ $$status -eq 0 ]
 
-.PHONY: all venv cells lef-commit extract lib lib-commit step-reference verilog verilog-commit bench widths block block-check pending test signoff clean
+.PHONY: all venv cells lef-commit extract lib lib-commit step-reference verilog verilog-commit bench hold-benches widths block block-check pending test signoff clean
 
 all: cells bench block-check
 	@$(PYTHON) -m interlockcells.summary $(CELLS) --versus
@@ -83,6 +83,10 @@ bench: extract | venv
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
 	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt
 	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt --vdd 0.4
+
+# Hold decks, written from the statetables
+hold-benches: | venv
+	$(PYTHON) -m interlockcells.characterise.hold $(CELLS)
 
 # Core width study of the c2 family, on width variants of the extracted netlists
 widths: $(NETLISTS) | venv

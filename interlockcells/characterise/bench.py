@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from interlockcells.characterise import ngspice
+from interlockcells.characterise import hold, ngspice
 from interlockcells.characterise.corners import ROOT, Corner, corner, deck_header, spice_options
+from interlockcells.characterise.function import FUNCTIONS
 from interlockcells.numbers import finite
 
 BENCHES = ROOT / "benches"
@@ -77,7 +78,9 @@ VERSUS_MAJ3 = Bench("versus_maj3", ("c2_1", "sky130_fd_sc_hd__maj3_1"), AGAINST_
 VERSUS_O21A = Bench("versus_o21a", ("c2p_1", "sky130_fd_sc_hd__o21a_1"), AGAINST_O21A.figures, AGAINST_O21A)
 KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3, VERSUS_O21A)}
 MUTEX_RACE = Bench("mutex_race", ("mutex2_1",), ("overlap_pct", "glitch_pct", "balance_s", "bisection_steps"))
-RUNNABLE = {**KNOWN, MUTEX_RACE.name: MUTEX_RACE}
+HOLDS = {f"hold_{cell}": Bench(f"hold_{cell}", (cell,), hold.figures(FUNCTIONS[cell])) for cell in hold.CELLS}
+RUNNABLE = {**KNOWN, MUTEX_RACE.name: MUTEX_RACE, **HOLDS}
+GMIN = re.compile(r"\bgmin\s*=\s*[0-9.eE+-]+")
 
 
 def point(name: str, vdd: float | None = None) -> Corner:
@@ -98,11 +101,13 @@ def write_deck(
     deck: Path | None = None,
     settings: dict[str, str] | None = None,
     schematic: bool = False,
+    options: str | None = None,
 ) -> Path:
     """A runnable copy of the deck in folder; settings replace the deck's own .param values.
 
     With schematic, the cells come from their hand-written CDL instead of the
-    extracted netlists, for a cell whose layout does not exist yet.
+    extracted netlists, for a cell whose layout does not exist yet. options
+    replace the [spice] options of the configuration.
     """
     source = Path(deck or bench.deck)
     try:
@@ -129,7 +134,7 @@ def write_deck(
     text = "\n".join(
         [
             lines[0],
-            deck_header(where.process, where.temperature, spice_options()),
+            deck_header(where.process, where.temperature, options or spice_options()),
             *includes,
             *body,
             *(f".param {name}={value}" for name, value in (settings or {}).items()),
@@ -188,9 +193,11 @@ def run(
     extracted: Path = EXTRACTED,
     settings: dict[str, str] | None = None,
     schematic: bool = False,
+    options: str | None = None,
+    folder: Path | None = None,
 ) -> Result:
-    folder = run_folder(bench, where, runs, schematic)
-    deck = write_deck(bench, where, folder, extracted, settings=settings, schematic=schematic)
+    folder = folder or run_folder(bench, where, runs, schematic)
+    deck = write_deck(bench, where, folder, extracted, settings=settings, schematic=schematic, options=options)
     output, errors = simulate(deck)
     return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
 
@@ -207,15 +214,29 @@ def read_run(bench: Bench, where: Corner, runs: Path = RUNS) -> Result:
     return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
 
 
+def with_gmin(options: str, gmin: float) -> str:
+    """The options with gmin replaced."""
+    if not GMIN.search(options):
+        raise BenchError(f"no gmin in options {options!r}")
+    return GMIN.sub(f"gmin={gmin:g}", options)
+
+
 def main() -> None:
     parser = argparse.ArgumentParser(description="Run a bench deck outside signoff and print its figures.")
     parser.add_argument("bench", choices=sorted(RUNNABLE))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, help="supply in V, instead of the corner's")
     parser.add_argument("--schematic", action="store_true", help="run on cells/<cell>.cdl, not the extracted netlist")
+    parser.add_argument("--gmin", type=float, help="gmin in S, instead of the [spice] options' own")
     arguments = parser.parse_args()
 
-    result = run(RUNNABLE[arguments.bench], point(arguments.corner, arguments.vdd), schematic=arguments.schematic)
+    where = point(arguments.corner, arguments.vdd)
+    bench = RUNNABLE[arguments.bench]
+    options, folder = None, None
+    if arguments.gmin is not None:
+        options = with_gmin(spice_options(), arguments.gmin)
+        folder = run_folder(bench, where).with_name(f"{where.label}_gmin_{arguments.gmin:g}")
+    result = run(bench, where, settings=None, schematic=arguments.schematic, options=options, folder=folder)
     print(f"{result.bench} at {result.label}: {result.deck.relative_to(ROOT)}")
     for name, value in result.figures.items():
         print(f"  {name} = {value:.6g}")
