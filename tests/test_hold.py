@@ -219,7 +219,10 @@ def test_hold_bench_sees_the_dynamic_c_element_leak(corner, tmp_path):
     deck = bench.write_deck(dynamic, bench.point(corner, 0.4), tmp_path / "run", DYNAMIC, deck=source)
     output, errors = bench.simulate(deck)
     found = bench.read_figures(output, deck.name, dynamic.figures, errors)
-    storage = {copy: drift for (copy, probe), (_, drift) in hold.read_probes(output).items() if probe == "x"}
+    probes = hold.read_probes(output)
+    for (copy, probe), (short, long) in sorted(probes.items()):
+        print(f"dynamic_c2 {corner} {copy} {probe}: {short:.3g}% at 1 ms, {long:.3g}% at 50 ms")
+    storage = {copy: long for (copy, probe), (_, long) in probes.items() if probe == "x"}
     assert len(storage) == 4
     assert found["drift_pct"] > LIMIT
     assert min(storage.values()) > LIMIT, f"storage node drift at 50 ms: {storage}"
