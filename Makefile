@@ -83,6 +83,7 @@ bench: extract | venv
 	$(PYTHON) -m interlockcells.characterise.bench versus_maj3 --corner tt --vdd 0.4
 	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt
 	$(PYTHON) -m interlockcells.characterise.bench versus_o21a --corner tt --vdd 0.4
+	$(PYTHON) -m interlockcells.characterise.bench table1 --corner tt --vdd 0.4
 
 # Core width study of the c2 family, on width variants of the extracted netlists
 widths: $(NETLISTS) | venv

@@ -52,8 +52,12 @@ SWITCHING = {
 }
 
 
-def node_capacitance(text: str) -> dict[str, float]:
-    """Gate, junction and wiring capacitance on each net of an extracted netlist, in F."""
+def node_capacitance(text: str, channel: float = 1) -> dict[str, float]:
+    """Gate, junction and wiring capacitance on each net of a netlist, in F.
+
+    channel is the share of the oxide capacitance over the channel that a gate
+    sees. A device without diffusion areas has only its gate-edge junction.
+    """
     total: dict[str, float] = {}
     for line in text.split("\n"):
         words = line.split()
@@ -64,18 +68,21 @@ def node_capacitance(text: str) -> dict[str, float]:
             values = dict(word.split("=") for word in words[6:])
             device = DEVICES[model]
             width, length = float(values["w"]) * 1e-6, float(values["l"]) * 1e-6
-            total[gate] = total.get(gate, 0) + width * length * EPSILON_OXIDE / device.oxide + 2 * width * device.overlap
+            oxide = channel * width * length * EPSILON_OXIDE / device.oxide
+            total[gate] = total.get(gate, 0) + oxide + 2 * width * device.overlap
             for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 junction = (
-                    float(values[area]) * 1e-12 * device.bottom
-                    + (float(values[perimeter]) * 1e-6 - width) * device.side
+                    float(values.get(area, 0)) * 1e-12 * device.bottom
+                    + max(float(values.get(perimeter, 0)) * 1e-6 - width, 0) * device.side
                     + width * device.gate_side
                     + width * device.overlap
                 )
                 total[net] = total.get(net, 0) + junction
-        elif words[0].startswith("Cw"):
+        elif words[0][0] in "Cc" and len(words) >= 4:
+            value = words[3].lower()
+            farads = float(value[:-1]) * 1e-15 if value.endswith("f") else float(value)
             for net in words[1:3]:
-                total[net] = total.get(net, 0) + float(words[3])
+                total[net] = total.get(net, 0) + farads
     return total
 
 

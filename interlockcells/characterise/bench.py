@@ -11,6 +11,7 @@ from interlockcells.numbers import finite
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATICS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "bench"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -49,15 +50,40 @@ class Versus:
 
 
 @dataclass(frozen=True)
+class Table:
+    """Figure names of a deck that prints the same figures for each of several cells."""
+
+    rows: tuple[tuple[str, str], ...]  # figure prefix and cell, e.g. c2 and c2_1
+    quantities: tuple[str, ...]  # e.g. delay_ns
+
+    def row(self, prefix: str) -> tuple[str, ...]:
+        return tuple(f"{prefix}_{quantity}" for quantity in self.quantities)
+
+    @property
+    def figures(self) -> tuple[str, ...]:
+        return tuple(name for prefix, _ in self.rows for name in self.row(prefix))
+
+
+@dataclass(frozen=True)
 class Bench:
     name: str
     cells: tuple[str, ...]
     figures: tuple[str, ...]
     versus: Versus | None = None
+    table: Table | None = None
+    cases: tuple[str, ...] = ()  # netlists under tests/cases
+    pending: tuple[str, ...] = ()  # cells that may not be drawn yet
 
     @property
     def deck(self) -> Path:
         return BENCHES / f"{self.name}.sp"
+
+    def expected(self, unbuilt: tuple[str, ...] = ()) -> tuple[str, ...]:
+        """The figures that a run must print when the cells in unbuilt are left out."""
+        if not unbuilt:
+            return self.figures
+        dropped = {name for prefix, cell in self.table.rows if cell in unbuilt for name in self.table.row(prefix)}
+        return tuple(name for name in self.figures if name not in dropped)
 
 
 @dataclass(frozen=True)
@@ -66,6 +92,7 @@ class Result:
     label: str
     deck: Path  # the runnable copy in the run folder
     figures: dict[str, float]
+    unbuilt: tuple[str, ...] = ()
 
 
 # BENCHES
@@ -77,7 +104,23 @@ VERSUS_MAJ3 = Bench("versus_maj3", ("c2_1", "sky130_fd_sc_hd__maj3_1"), AGAINST_
 VERSUS_O21A = Bench("versus_o21a", ("c2p_1", "sky130_fd_sc_hd__o21a_1"), AGAINST_O21A.figures, AGAINST_O21A)
 KNOWN = {bench.name: bench for bench in (VERSUS_MAJ3, VERSUS_O21A)}
 MUTEX_RACE = Bench("mutex_race", ("mutex2_1",), ("overlap_pct", "glitch_pct", "balance_s", "bisection_steps"))
-RUNNABLE = {**KNOWN, MUTEX_RACE.name: MUTEX_RACE}
+
+# The dynamic C-element has no layout and lives with the tests. c2wk_1 is not
+# drawn yet: its row reads as not built while its netlist is missing, and once
+# the netlist exists a run fails until the deck prints the row.
+TABLE_I = Table(
+    (("c2", "c2_1"), ("c2wk", "c2wk_1"), ("maj3", "sky130_fd_sc_hd__maj3_1"), ("dynamic", "dynamic_c2")),
+    ("rise_ns", "fall_ns", "delay_ns", "energy_fj", "current_pa", "edp_pj_ns"),
+)
+TABLE1 = Bench(
+    "table1",
+    ("c2_1", "sky130_fd_sc_hd__maj3_1"),
+    (*TABLE_I.figures, "cycle_start_us", "cycle_end_us"),
+    table=TABLE_I,
+    cases=("dynamic_c2/dynamic_c2.spice",),
+    pending=("c2wk_1",),
+)
+RUNNABLE = {**KNOWN, MUTEX_RACE.name: MUTEX_RACE, TABLE1.name: TABLE1}
 
 
 def point(name: str, vdd: float | None = None) -> Corner:
@@ -88,6 +131,15 @@ def point(name: str, vdd: float | None = None) -> Corner:
 
 def run_folder(bench: Bench, where: Corner, runs: Path = RUNS, schematic: bool = False) -> Path:
     return Path(runs) / bench.name / (f"{where.label}_schematic" if schematic else where.label)
+
+
+def netlist(cell: str, extracted: Path = EXTRACTED, schematic: bool = False) -> Path:
+    return SCHEMATICS / f"{cell}.cdl" if schematic else Path(extracted) / f"{cell}.spice"
+
+
+def unbuilt(bench: Bench, extracted: Path = EXTRACTED, schematic: bool = False) -> tuple[str, ...]:
+    """Pending cells of the bench that have no netlist yet."""
+    return tuple(cell for cell in bench.pending if not netlist(cell, extracted, schematic).is_file())
 
 
 def write_deck(
@@ -113,16 +165,19 @@ def write_deck(
         raise BenchError(f"{source.name}: the deck loads models of its own; the header gives them")
 
     includes = []
-    for cell in bench.cells:
-        if schematic:
-            netlist = SCHEMATICS / f"{cell}.cdl"
-            if not netlist.is_file():
-                raise BenchError(f"{source.name}: no schematic {netlist}")
-        else:
-            netlist = Path(extracted) / f"{cell}.spice"
-            if not netlist.is_file():
-                raise BenchError(f"{source.name}: no extracted netlist {netlist}; run signoff extract first")
-        includes.append(f'.include "{netlist}"')
+    missing = unbuilt(bench, extracted, schematic)
+    for cell in (*bench.cells, *(cell for cell in bench.pending if cell not in missing)):
+        path = netlist(cell, extracted, schematic)
+        if not path.is_file():
+            if schematic:
+                raise BenchError(f"{source.name}: no schematic {path}")
+            raise BenchError(f"{source.name}: no extracted netlist {path}; run signoff extract first")
+        includes.append(f'.include "{path}"')
+    for case in bench.cases:
+        path = CASES / case
+        if not path.is_file():
+            raise BenchError(f"{source.name}: no netlist {path}")
+        includes.append(f'.include "{path}"')
 
     # The last .param wins in ngspice, so the supply goes after the body.
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -191,20 +246,22 @@ def run(
 ) -> Result:
     folder = run_folder(bench, where, runs, schematic)
     deck = write_deck(bench, where, folder, extracted, settings=settings, schematic=schematic)
+    missing = unbuilt(bench, extracted, schematic)
     output, errors = simulate(deck)
-    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
+    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.expected(missing), errors), missing)
 
 
-def read_run(bench: Bench, where: Corner, runs: Path = RUNS) -> Result:
+def read_run(bench: Bench, where: Corner, runs: Path = RUNS, extracted: Path = EXTRACTED) -> Result:
     """The figures of a run that has already been made."""
     folder = run_folder(bench, where, runs)
+    missing = unbuilt(bench, extracted)
     deck = folder / bench.deck.name
     try:
         output = (folder / "run.log").read_text(errors="replace")
         errors = (folder / "run.err").read_text(errors="replace")
     except FileNotFoundError:
         raise BenchError(f"{bench.deck.name}: no run at {folder}; make bench runs it") from None
-    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.figures, errors))
+    return Result(bench.name, where.label, deck, read_figures(output, deck.name, bench.expected(missing), errors), missing)
 
 
 def main() -> None:
@@ -219,6 +276,8 @@ def main() -> None:
     print(f"{result.bench} at {result.label}: {result.deck.relative_to(ROOT)}")
     for name, value in result.figures.items():
         print(f"  {name} = {value:.6g}")
+    for cell in result.unbuilt:
+        print(f"  {cell}: not built")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ The library also contains PCells for a fingered FET, a tap strip, a guard ring, 
 ## Running the flow
 
 ```
-make          # rebuilds every cell and its LEF, runs versus_maj3 and versus_o21a, routes and checks the test pipeline, prints a summary
+make          # rebuilds every cell and its LEF, runs versus_maj3, versus_o21a and the Table I comparison, routes and checks the test pipeline, prints a summary
 make test     # rebuilds cells, Liberty and the routed block, prints signoff/pending, runs pytest and signoff
 ```
 
@@ -54,7 +54,7 @@ The tools must be on PATH.
 | `interlockcells/characterise/` | the characteriser (statetables, deck writer, job runner, measurements) and the runner of benches outside signoff |
 | `interlockcells/views/` | LEF and Liberty writers, Verilog `specify` from Liberty |
 | `lib/` | committed Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) |
-| `benches/` | ngspice testbenches for the specification's rows (versus_maj3, versus_o21a and mutex_race so far) |
+| `benches/` | ngspice testbenches for the specification's rows (versus_maj3, versus_o21a and mutex_race so far) and the Table I comparison (table1) |
 | `block/` | the test pipeline: structural Verilog, ORFS configuration, SDC, pdngen row scripts, testbench, pin access and matched delay scripts |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest, with inputs the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
