@@ -6,7 +6,7 @@ C-elements of the paper's Table I at 0.4 V: c2_1, maj3_1 with X fed back to C, a
 .csparam supply = {vdd}
 .csparam tphase = {tphase}
 
-* tphase is that of the versus benches, 417 us at 0.4 V, which is 8 times the
+* tphase is that of the versus benches, 418 us at 0.4 V, which is 8 times the
 * slowest arc of maj3_1 at tt 0.4 V.
 
 * SUPPLIES
