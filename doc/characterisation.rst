@@ -401,7 +401,11 @@ the rise delay alone.
 
 At 1e-16 S every leakage state of both cells read at most 0.56% lower than
 at 1e-15 S, at both corners, so the figures are the devices' and not the
-solver's.
+solver's. With c2rn_1 and mutex2_1 in the library (``make lib`` on the
+change that added mutex2_1, ``build/characterise/leakage_gmin.txt``), the
+largest move is 1.07%, on c2rn_1 with A = B = 1 under reset at tt
+(2.764 against 2.734 pW). Every other state moved 0.56% or less, and
+mutex2_1's 0.14% or less.
 
 c2rn_1 came with the change that added its reset, and the family was sized
 in the next one (0.55 / 0.84 um for c2p_1's core and 0.50 / 0.55 um for

@@ -60,10 +60,10 @@ Findings
      - The hold figure is the largest drift over storage nodes and outputs.
        Storage nodes carry li1 labels in the top cell, so the bench can probe
        them under a layout fault.
-     - c2_1's storage node ``x`` carries its li1 label
-       (``tests/test_c2_family.py``), and signoff's lvs and lef pass with it.
-       Pending: ``interlockcells:spec:hold_c2_1`` and the other hold rows,
-       the dynamic C-element case in ``tests/cases``, and
+     - Every storage node (``x``, and ``o1`` and ``o2`` of mutex2_1) carries
+       its li1 label, and the hold benches probe it beside the outputs
+       (retention note). The dynamic C-element in ``tests/cases/dynamic_c2``
+       drifts 12 to 88% at 50 ms on ``x``. Pending:
        ``library:fault:c2wk_1_keeper_hold``.
    * - 4
      - A race bench in fixed offset steps never comes within the 1 fs of the
@@ -92,11 +92,12 @@ Findings
        gmin to show that it does not move.
      - ``[spice] options`` in ``signoff/interlockcells.toml`` sets gmin to
        1e-15 S for every simulation, the characteriser's included. ``make
-       lib`` takes every Liberty leakage state of c2_1 and c2p_1 once more at 1e-16 S
-       and writes both to ``build/characterise/leakage_gmin.txt``. The
-       figures at 1e-16 S were 0.56% lower at most (see the characterisation
-       note). The hold and timeout figures at 1e-16 S are pending with their
-       benches (``library:gmin:tenfold``).
+       lib`` takes every Liberty leakage state once more at 1e-16 S and
+       writes both to ``build/characterise/leakage_gmin.txt``. The figures
+       at 1e-16 S were 1.07% lower at most, on one reset state of c2rn_1, and
+       0.56% at most elsewhere (see the characterisation note). The hold benches and the Table I bench were run again at
+       1e-16 S (retention note). The timeout figures at 1e-16 S are pending
+       with pulsegen_1 (``library:gmin:tenfold``).
    * - 6
      - A C-element's leakage depends on what it stores (maj3_1 fed back at
        A = 1, B = 0, ss 100 C leaks 7.4 pA storing 0 and 14.8 pA storing 1),
@@ -151,7 +152,9 @@ plan and the work items. This table gives what covers each now.
    * - 10
      - The input edge into a hold kicks c2_1's ``x`` by 7 to 10.5% of 0.4 V
        for about a microsecond, so the drift window starts 20 us after it.
-     - Pending with the hold benches (``interlockcells:spec:hold_c2_1``).
+     - Each hold window starts 20 us after the last input edge (retention
+       note), and ``tests/test_hold.py`` shows a 40 mV kick that recovers
+       reading under 0.1%.
    * - 11
      - A model that starts at Y = 0 lets a block pass with its reset
        unconnected.
@@ -174,7 +177,8 @@ plan and the work items. This table gives what covers each now.
        (``interlockcells/characterise/function.py``), and
        ``tests/test_characterise.py`` checks that an input taking part only
        in the rise has no fall arc and that A = 0 holds no Y = 1. The hold
-       benches are pending.
+       benches take their vectors from the same statetables
+       (``tests/test_hold.py``).
 
 Review of the plan changes after c2p_1 and the routed block
 -----------------------------------------------------------
@@ -243,9 +247,8 @@ Second review of the plan
 
 A second review of the plan raised two cases against the hold benches (Cases
 from a second review of the plan). Both hold for the plan as the architecture
-states it (Benches and spec rows). The hold benches are not built yet, so the
-rule below goes into their description and nothing was simulated for either
-case in this change.
+states it (Benches and spec rows). The rule below went into the hold
+benches, which the retention note describes.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +270,9 @@ case in this change.
        charge. A bench that waits only at AB = 10 then passes hold_c2_1. In
        the same way a mutex2_1 grant waited out at R2 = 0 is driven by the
        input and is not held.
-     - Not built yet. The hold benches come with a later change, under
-       ``interlockcells:spec:hold_c2_1`` and the other hold rows.
+     - ``benches/hold_<cell>.sp`` holds every pair of state and vector that
+       the statetable holds (retention note). Open for c2_2, c2wk_1 and
+       lctl_1 with those cells (``library:review:hold_vectors``).
    * - 2
      - A 1 ms hold is too short for leakage to reveal a missing keeper.
      - The leak moves a storage node by far less than the 10% limit in 1 ms
@@ -277,9 +281,9 @@ case in this change.
        would end as a listed miss. The design review reports about 25 mV in
        1 ms for that case at the lower gmin (gmin at 0.4 V), which agrees.
        The keeper contact fault of c2wk_1 has the same weakness.
-     - Not built yet. The hold benches come with a later change, under
-       ``interlockcells:spec:hold_c2_1`` and the other hold rows, and with
-       ``library:fault:c2wk_1_keeper_hold``.
+     - The hold lasts 50 ms, and the dynamic C-element drifts 12 to 88% by
+       then but under 8% in 1 ms (retention note). The keeper fault comes with
+       c2wk_1 (``library:fault:c2wk_1_keeper_hold``).
 
 The arithmetic for case 2 uses the off current of an nfet of W = 0.42 um at
 0.4 V from the design review (gmin at 0.4 V), which is about 0.016 pA at tt
@@ -313,7 +317,7 @@ reveal, and c2wk_1's wide pull-ups add more. The net leak can also be smaller
 than one nfet's where an off pull-up leaks against it. A hold of about 50 ms
 leaves room for both.
 
-The hold benches will follow this rule:
+The hold benches follow this rule:
 
 - The hold is run for every pair of stored state and input vector for which
   the statetable says hold. For c2_1 that is Y = 0 and Y = 1, each at AB = 10
