@@ -2,15 +2,17 @@ import pathlib
 import subprocess
 import sys
 
+import gdsfactory as gf
 import klayout.db as db
 import pytest
 
 from interlockcells import template
-from interlockcells.cells.c2 import Widths
+from interlockcells.cells import c2
+from interlockcells.cells.c2 import Inverter, Upper, Widths
 from interlockcells.tech.layers import layer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SITES = {"c2_1": 6, "c2p_1": 5, "c2rn_1": 7}
+SITES = {"c2_1": 6, "c2_2": 7, "c2p_1": 5, "c2rn_1": 7}
 CELLS = sorted(SITES)
 
 
@@ -123,3 +125,48 @@ def test_widest_core_fits():
 def test_widths_just_past_a_limit_are_refused(n, p, output_p, message):
     with pytest.raises(ValueError, match=message):
         Widths(n, p, output_p)
+
+
+# DRIVE
+
+def upper_gate_widths(layout):
+    """Gate widths (nm) of the upper half, by gate line."""
+    gates = region(layout, "poly.drawing") & region(layout, "diff.drawing")
+    middle = round(template.ROW_HEIGHT * 1000)
+    lines = {}
+    for box in (polygon.bbox() for polygon in gates.each()):
+        if box.bottom >= middle:
+            lines.setdefault(box.center().x, []).append(box.height())
+    return sorted(sorted(widths) for widths in lines.values())
+
+
+@pytest.mark.parametrize("cell, fingers", [("c2_1", 1), ("c2_2", 2)])
+def test_output_inverter_fingers(folder, cell, fingers):
+    loaded = db.Layout()
+    loaded.read(str(folder / f"{cell}.gds"))
+    assert upper_gate_widths(loaded) == [[650, 840]] * fingers
+
+
+def test_double_drive_keeps_the_first_gate_beside_the_a_bar():
+    single, double = Inverter(4), Inverter(5, 2)
+    assert double.gates[0] == single.gates[0]
+    assert double.outputs == [single.outputs[0]]
+    assert len(double.supplies) == 2
+
+
+@pytest.mark.parametrize("drive", [0, 3, True])
+def test_drive_just_past_the_generator_fails(drive):
+    with pytest.raises(ValueError, match=f"drive {drive!r}"):
+        c2.c2(drive)
+
+
+@pytest.mark.parametrize("fingers", [0, 3])
+def test_fingers_just_past_the_inverter_fail(fingers):
+    with pytest.raises(ValueError, match=f"output fingers {fingers}"):
+        Inverter(5, fingers)
+
+
+def test_two_fingers_in_six_sites_leave_no_track_for_y():
+    width = c2.snap(c2.C2_SITES * template.SITE_WIDTH)
+    with pytest.raises(ValueError, match="output fingers 2: the Y pin's track at 2.99 um leaves the 2.76 um cell"):
+        c2.upper_half(gf.Component("narrow_c2_2"), width, c2.C2_Y_GATE + 1, Upper(fingers=2))

@@ -40,7 +40,7 @@ def test_outer_li1_runs_full_width(frame):
     assert edges == [(0, -0.085, 1.84, 0.085), (0, 5.355, 1.84, 5.525)]
 
 
-@pytest.mark.parametrize("name", ["c2_1", "c2p_1"])
+@pytest.mark.parametrize("name", ["c2_1", "c2_2", "c2p_1"])
 def test_c2_family_outer_li1_is_unbroken(name):
     from interlockcells.cells import c2
     cell = getattr(c2, name)()

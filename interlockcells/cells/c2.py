@@ -72,35 +72,56 @@ INVERTER_P = (snap(template.band("pfet_upper")[1] - OUTPUT_P), template.band("pf
 
 @dataclass(frozen=True)
 class Inverter:
-    """Columns of the output inverter, which stands just left of the Y gate line."""
+    """Columns of the output inverter, which stands just left of the Y gate line.
+
+    Contact columns alternate supply and output from a supply at the left, so two fingers
+    share the output column between their gates and have a supply at each end.
+    """
 
     y_gate: int
+    fingers: int = 1
+
+    def __post_init__(self):
+        if isinstance(self.fingers, bool) or self.fingers not in (1, 2):
+            raise ValueError(f"output fingers {self.fingers!r}: the inverter is drawn with one, or two that share Y")
 
     @property
     def right(self) -> float:
         return snap(contact(self.y_gate) + PITCH / 2 - HALF_GATE - POLY_TO_DIFF)
 
     @property
-    def output(self) -> float:
-        return snap(self.right - END_COVER)
+    def columns(self) -> list[float]:
+        return [snap(self.right - END_COVER - PITCH * (self.fingers - k)) for k in range(self.fingers + 1)]
 
     @property
-    def gate(self) -> float:
-        return snap(self.output - PITCH / 2)
+    def supplies(self) -> list[float]:
+        return self.columns[::2]
 
     @property
-    def supply(self) -> float:
-        return snap(self.gate - PITCH / 2)
+    def outputs(self) -> list[float]:
+        return self.columns[1::2]
+
+    @property
+    def gates(self) -> list[float]:
+        return [snap(column + PITCH / 2) for column in self.columns[:-1]]
 
     @property
     def left(self) -> float:
-        return snap(self.supply - END_COVER)
+        return snap(self.columns[0] - END_COVER)
+
+    @property
+    def pin(self) -> float:
+        """Li1 track of the Y pin: over the output column's edge, or past the last supply's li1."""
+        if self.fingers == 1:
+            return li1_track(round((self.outputs[-1] + HALF_CUT - template.LI1_TRACK_OFFSET) / template.LI1_TRACK_PITCH))
+        clear = self.columns[-1] + HALF_CUT + LI_SPACE + HALF_CUT
+        return li1_track(math.ceil((clear - template.LI1_TRACK_OFFSET) / template.LI1_TRACK_PITCH - 1e-9))
 
 
 # The pfet strip sits low enough that c2_1's A bar, over the ends of the B lines, keeps poly.2
 # from the corner of the inverter's gate line across the VPWR rail.
 A_GATE = 0
-BAR_TO_INVERTER = (Inverter(4).gate - HALF_GATE) - (contact(2) + PITCH / 2 + HALF_GATE)
+BAR_TO_INVERTER = (Inverter(4).gates[0] - HALF_GATE) - (contact(2) + PITCH / 2 + HALF_GATE)
 BAR_RISE = snap_up(math.sqrt(max(0.0, POLY_SPACE ** 2 - BAR_TO_INVERTER ** 2)) + 0.005)  # one grid step spare
 P_TOP = snap_down(INVERTER_P[0] - ENDCAP - BAR_RISE - GATE - POLY_SPACE - ENDCAP)
 
@@ -125,6 +146,7 @@ B_PIN = (snap(B_ROW_Y - HALF_CUT), snap(met1_track(4) + HALF_CUT))
 # Above the lower pfet strip, under the VPWR rail
 GATE_TOP = snap(P_TOP + ENDCAP)
 A_BAR = (snap(GATE_TOP + POLY_SPACE), snap(GATE_TOP + POLY_SPACE + GATE))
+Y_JOG = (GATE_TOP, snap(GATE_TOP + GATE))
 
 # Upper half: the output inverter, the A contact, and the gate contacts in the upper gap
 INVERTER_N = template.band("nfet_upper")                                                    # W = 0.65
@@ -298,6 +320,15 @@ INVERTER_N_SUPPLY_CONTACTS = (4.70, 5.04)
 INVERTER_N_OUTPUT_CONTACTS = (4.68, 5.02)   # lower, to keep 0.17 from the outer li1
 
 
+def check_supply_gap() -> None:
+    """A supply column's pads leave room in the upper gap for the Y row to cross it."""
+    assert UPPER_ROW[0] - (max(INVERTER_P_CONTACTS) + HALF_CUT + LI_COVER) >= LI_SPACE - 1e-9
+    assert min(INVERTER_N_SUPPLY_CONTACTS) - HALF_CUT - LI_COVER - UPPER_ROW[1] >= LI_SPACE - 1e-9
+
+
+check_supply_gap()
+
+
 @dataclass(frozen=True)
 class Upper:
     """Where the upper half puts the inverter, the x rise and the A contact and pin.
@@ -307,6 +338,7 @@ class Upper:
     """
 
     inverter_gate: int | None = None   # gate line that the inverter stands left of (None: the Y line)
+    fingers: int = 1
     x_rise: float = X_RISE
     a_gate: int = A_GATE
     a_contact: tuple[float, float] = (A_CONTACT_X, A_CONTACT_Y)
@@ -314,46 +346,57 @@ class Upper:
 
 
 def upper_half(component, width: float, y_gate: int, upper: Upper = Upper(), output_p: float = OUTPUT_P) -> None:
-    inverter = Inverter(y_gate if upper.inverter_gate is None else upper.inverter_gate)
+    inverter = Inverter(y_gate if upper.inverter_gate is None else upper.inverter_gate, upper.fingers)
     inverter_p = (snap(INVERTER_P[1] - output_p), INVERTER_P[1])   # hangs from the top of its band
 
     # INVERTER DEVICES
     for low, high in (inverter_p, INVERTER_N):
         rect(component, "diff.drawing", inverter.left, low, inverter.right, high)
-    gate_line(component, inverter.gate, inverter_p[0] - ENDCAP, INVERTER_N[1] + ENDCAP)
+    for x in inverter.gates:
+        gate_line(component, x, inverter_p[0] - ENDCAP, INVERTER_N[1] + ENDCAP)
     for y in INVERTER_P_CONTACTS:
-        cut(component, "licon1.drawing", inverter.supply, y)
-        cut(component, "licon1.drawing", inverter.output, y)
-    for y in INVERTER_N_SUPPLY_CONTACTS:
-        cut(component, "licon1.drawing", inverter.supply, y)
-    for y in INVERTER_N_OUTPUT_CONTACTS:
-        cut(component, "licon1.drawing", inverter.output, y)
+        for x in inverter.columns:
+            cut(component, "licon1.drawing", x, y)
+    for columns, rows in ((inverter.supplies, INVERTER_N_SUPPLY_CONTACTS), (inverter.outputs, INVERTER_N_OUTPUT_CONTACTS)):
+        for x in columns:
+            for y in rows:
+                cut(component, "licon1.drawing", x, y)
 
     # INVERTER SUPPLIES
-    li1_column(component, inverter.supply, template.ROW_HEIGHT - HALF_CUT,
-               max(INVERTER_P_CONTACTS) + HALF_CUT + LI_COVER)
-    rail_mcon(component, inverter.supply, template.ROW_HEIGHT, width)
-    li1_column(component, inverter.supply, min(INVERTER_N_SUPPLY_CONTACTS) - HALF_CUT - LI_COVER,
-               template.CELL_HEIGHT)
-    rail_mcon(component, inverter.supply, template.CELL_HEIGHT, width)
+    for x in inverter.supplies:
+        li1_column(component, x, template.ROW_HEIGHT - HALF_CUT, max(INVERTER_P_CONTACTS) + HALF_CUT + LI_COVER)
+        rail_mcon(component, x, template.ROW_HEIGHT, width)
+        li1_column(component, x, min(INVERTER_N_SUPPLY_CONTACTS) - HALF_CUT - LI_COVER, template.CELL_HEIGHT)
+        rail_mcon(component, x, template.CELL_HEIGHT, width)
 
     # X TO THE INVERTER GATE
     # The gate contact stands on the x column, at the end of a poly pad that passes under the
-    # inverter's supply column, so that its li1 keeps clear of both the supply and Y.
-    gate_contact(component, inverter.gate, upper.x_rise, UPPER_ROW_Y)
+    # inverter's supply column, so that its li1 keeps clear of both the supply and Y. The pad
+    # runs on to the last gate and so joins the fingers.
+    gate_contact(component, inverter.gates[-1], upper.x_rise, UPPER_ROW_Y)
     li1_column(component, upper.x_rise, P_PAD_TOP - LI_COVER, UPPER_ROW[1])
     label(component, "li1.label", "x", upper.x_rise, (template.ROW_HEIGHT + UPPER_ROW[0]) / 2)
 
     # Y
+    # Two fingers end in a supply column, so the row from Y to its gate contact crosses that
+    # column in the gap, between its pads. The row keeps to the contact's height there, covers
+    # the contact from the sides and runs on to the pin past the Y line.
     y_line = gate(y_gate)
-    gate_contact(component, y_line, y_line, UPPER_ROW_Y)
-    rect(component, "li1.drawing", inverter.output - HALF_CUT, UPPER_ROW[0] - LI_COVER, y_line + HALF_CUT,
-         UPPER_ROW[1] + LI_COVER)
-    li1_column(component, inverter.output, min(INVERTER_P_CONTACTS) - HALF_CUT - LI_COVER,
-               max(INVERTER_N_OUTPUT_CONTACTS) + HALF_CUT + LI_COVER)
-    y_pin_x = li1_track(round((inverter.output + HALF_CUT - template.LI1_TRACK_OFFSET) / template.LI1_TRACK_PITCH))
+    single = upper.fingers == 1
+    gate_contact(component, y_line, y_line, UPPER_ROW_Y, li1_pad=single)
+    if single:
+        rect(component, "li1.drawing", inverter.outputs[0] - HALF_CUT, UPPER_ROW[0] - LI_COVER, y_line + HALF_CUT,
+             UPPER_ROW[1] + LI_COVER)
+    for x in inverter.outputs:
+        li1_column(component, x, min(INVERTER_P_CONTACTS) - HALF_CUT - LI_COVER,
+                   max(INVERTER_N_OUTPUT_CONTACTS) + HALF_CUT + LI_COVER)
+    y_pin_x = inverter.pin
+    if y_pin_x > width - li1_track(0) + 1e-9:
+        raise ValueError(f"output fingers {upper.fingers}: the Y pin's track at {y_pin_x} um leaves the {width} um cell")
     y_pin = (snap(min(INVERTER_P_CONTACTS) - HALF_CUT), snap(max(INVERTER_N_OUTPUT_CONTACTS) + HALF_CUT))
     li1_column(component, y_pin_x, *y_pin)
+    if not single:
+        li1_row(component, inverter.outputs[0], y_pin_x, UPPER_ROW)
 
     # A
     # Near the cell edge the npc around the A contact runs to the edge, so that it merges with
@@ -379,8 +422,11 @@ def upper_half(component, width: float, y_gate: int, upper: Upper = Upper(), out
         label(component, "li1.label", name, x, (bottom + top) / 2)
 
 
-def lower_common(component, b_gates: list[int], width: float, y_gate: int) -> None:
-    """B contacts and pin in the lower gap, the gate lines' common parts and the npc bands."""
+def lower_common(component, b_gates: list[int], width: float, y_gate: int, y_rise: int | None = None) -> None:
+    """B contacts and pin in the lower gap, the gate lines' common parts and the npc bands.
+
+    The Y line rises into the upper half on gate column y_rise (None: its own).
+    """
     for k in b_gates:
         gate_contact(component, gate(k), gate(k), B_ROW_Y, li1_pad=False)
     b_pin_x = li1_track(2)
@@ -393,7 +439,13 @@ def lower_common(component, b_gates: list[int], width: float, y_gate: int) -> No
          right + HALF_CUT + NPC_COVER, B_ROW_Y + HALF_CUT + NPC_COVER)
 
     # Y GATE LINE
-    gate_line(component, gate(y_gate), N_BOTTOM - ENDCAP, UPPER_ROW_Y)
+    if y_rise is None or y_rise == y_gate:
+        gate_line(component, gate(y_gate), N_BOTTOM - ENDCAP, UPPER_ROW_Y)
+    else:
+        gate_line(component, gate(y_gate), N_BOTTOM - ENDCAP, Y_JOG[1])
+        rect(component, "poly.drawing", min(gate(y_gate), gate(y_rise)) - HALF_GATE, Y_JOG[0],
+             max(gate(y_gate), gate(y_rise)) + HALF_GATE, Y_JOG[1])
+        gate_line(component, gate(y_rise), Y_JOG[0], UPPER_ROW_Y)
 
     # IMPLANT CUT FOR POLY CONTACTS
     # The kit's cells run npc as a band to the cell edges, so ours is drawn full width too and
@@ -409,27 +461,41 @@ def rails(component, ground_columns: list[int], power_columns: list[int], width:
         rail_mcon(component, contact(k), template.ROW_HEIGHT, width)
 
 
-# C2_1
+# C2_1 AND C2_2
 # Both bridges lie in the lower half on one Euler path of five gates (A, B, A, B, Y) and six
 # contacts, the N bridge in the nfet band and the P bridge in the pfet band, so each bridge gate
 # is one poly line across the lower half. The two A lines join in a poly bar above the pfet
 # strip, over the ends of the B lines, and reach their contact and pin in the upper half.
+#
+# The drive is the output inverter's finger count. Each finger past the first moves the Y line
+# one column right in the upper half, through a jog just above the pfet strip, so that the
+# inverter's first gate keeps its place beside the A bar. The cell then widens to the track
+# that holds the Y pin.
 
-C2_SITES = 6
+C2_SITES = 6    # drive 1
 C2_Y_GATE = 4
 C2_N = ("n1", "x", "n2", "VGND", "n1", "n2")
 C2_P = ("p1", "x", "p2", "VPWR", "p1", "p2")
 C2_WIDTHS = Widths(n=0.42, p=0.42)
+C2_DRIVES = (1, 2)
 
 
 def strips(widths: Widths, n_nets: tuple, p_nets: tuple) -> tuple[Strip, Strip]:
     return (Strip(widths.n_strip, 0, n_nets, (N_CONTACT_Y,)), Strip(widths.p_strip, 0, p_nets, (P_CONTACT_Y,)))
 
 
-def c2_1(widths: Widths = C2_WIDTHS) -> gf.Component:
-    component = gf.Component("c2_1")
-    component.add_ref(template.frame(C2_SITES, "c2_1_frame"))
-    width = snap(C2_SITES * template.SITE_WIDTH)
+def c2(drive: int = 1, widths: Widths = C2_WIDTHS) -> gf.Component:
+    if isinstance(drive, bool) or drive not in C2_DRIVES:
+        raise ValueError(f"drive {drive!r}: the c2 output stage is drawn at drives {C2_DRIVES}")
+    y_rise = C2_Y_GATE + drive - 1
+    inverter = Inverter(y_rise, drive)
+    assert inverter.gates[0] == Inverter(C2_Y_GATE).gates[0], "first inverter gate moved towards the A bar"
+    pin_track = round((inverter.pin - template.LI1_TRACK_OFFSET) / template.LI1_TRACK_PITCH)
+    sites = max(C2_SITES, pin_track + 1)
+    name = f"c2_{drive}"
+    component = gf.Component(name)
+    component.add_ref(template.frame(sites, f"{name}_frame"))
+    width = snap(sites * template.SITE_WIDTH)
     n_strip, p_strip = strips(widths, C2_N, C2_P)
 
     # STRIPS AND GATES
@@ -464,9 +530,17 @@ def c2_1(widths: Widths = C2_WIDTHS) -> gf.Component:
     rect(component, "met1.drawing", x_column - HALF_CUT - M1_END, N_STRAP_Y - HALF_CUT - M1_SIDE,
          x_column + HALF_CUT + M1_END, P_STRAP_Y + HALF_CUT + M1_SIDE)
 
-    lower_common(component, [1, 3], width, C2_Y_GATE)
-    upper_half(component, width, C2_Y_GATE, output_p=widths.output_p)
+    lower_common(component, [1, 3], width, C2_Y_GATE, y_rise)
+    upper_half(component, width, y_rise, Upper(fingers=drive), widths.output_p)
     return component
+
+
+def c2_1(widths: Widths = C2_WIDTHS) -> gf.Component:
+    return c2(1, widths)
+
+
+def c2_2(widths: Widths = C2_WIDTHS) -> gf.Component:
+    return c2(2, widths)
 
 
 # C2P_1
