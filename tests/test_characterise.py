@@ -123,7 +123,7 @@ def test_share_deck_sets_side_state_before_measured_edge():
 
 
 def test_one_deck_loads_the_models_once_for_many_points():
-    points = deck.grid()[:3]
+    points = deck.grid(C2.cell)[:3]
     text = deck.share_deck(share(C2, ROOT / "cells" / "c2_1.cdl", points))
     assert text.count(".lib ") == 1
     assert text.count("\ntran ") == 3
@@ -162,10 +162,25 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_grid_is_seven_by_seven():
-    points = deck.grid()
+    points = deck.grid(C2.cell)
     assert len(points) == 49
     assert points[0] == Point(0.01, 0.0005)
     assert Point(1.5, 0.01).ramp == pytest.approx(2.5)
+
+
+def test_loads_follow_the_drive():
+    assert deck.loads("c2_1") == deck.LOADS
+    assert deck.loads("c2_2") == tuple(2 * load for load in deck.LOADS)
+    assert deck.grid("c2_2")[-1] == Point(1.5, 0.3112992)
+    assert set(deck.DRIVES) <= set(FUNCTIONS)
+
+
+def test_double_drive_takes_the_step_of_half_the_load():
+    point = Point(1.5, 0.3112992)
+    assert deck.CHARACTERISATION.step(point, 2) == deck.CHARACTERISATION.step(Point(1.5, 0.1556496))
+    text = deck.share_deck(share(FUNCTIONS["c2_2"], ROOT / "cells" / "c2_2.cdl", [point]))
+    assert f"0 {deck.CHARACTERISATION.step(point, 2):.4e}\n" in text
+    assert "Xdut a b 0 0 vpb vpwr y c2_2" in text
 
 
 # STEP RULE
@@ -259,8 +274,8 @@ def arc(pin, rising, output_rising):
     return Arc(pin, rising, "Y", output_rising, [f"{pin}_side"], table(1.0), table(0.5), table(0.01))
 
 
-def cell_data(arcs):
-    data = CellData(C2, TT, 17.5168, arcs=arcs)
+def cell_data(arcs, function=C2):
+    data = CellData(function, TT, 17.5168, arcs=arcs)
     data.capacitance = {"A": (0.0036, 0.0034), "B": (0.0033, 0.0032)}
     data.input_power = [InputPower("A", "!B&!Y", [0.001] * 7, [0.002] * 7)]
     data.leakage = {pair: 0.001 * (index + 1) for index, pair in enumerate(C2.stable_pairs())}
@@ -277,6 +292,14 @@ def test_liberty_of_c_element():
     assert "cell_leakage_power : 0.0035;" in text
     assert text.count("leakage_power ()") == 6
     assert "capacitance : 0.0035;" in text
+
+
+@pytest.mark.parametrize("name, loads", [("c2_1", deck.LOADS), ("c2_2", tuple(2 * load for load in deck.LOADS))])
+def test_liberty_loads_follow_the_drive(name, loads):
+    arcs = [arc("A", True, True), arc("A", False, False), arc("B", True, True), arc("B", False, False)]
+    body = liberty.library([cell_data(arcs, FUNCTIONS[name])], TT).split(f'cell ("{name}")')[1]
+    assert body.count("index_2 (" + liberty.row(loads) + ");") == body.count("index_2 (") == 4 * 3
+    assert f"max_capacitance : {liberty.number(loads[-1])};" in body
 
 
 @pytest.mark.parametrize(

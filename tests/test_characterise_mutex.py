@@ -129,7 +129,7 @@ def figures_of(edge, point):
 def mutex_data():
     result = ShareResult("mutex2_1_tt")
     for edge in MUTEX.edges():
-        for point in deck.grid() if edge.switches else deck.quiet_grid():
+        for point in deck.grid(MUTEX.cell) if edge.switches else deck.quiet_grid():
             result.figures[(MUTEX.tag(edge), point)] = figures_of(edge, point)
     result.leakage = {pair: 0.01 for pair in MUTEX.stable_pairs()}
     return cell.assemble(MUTEX, TT, 15.0144, result)

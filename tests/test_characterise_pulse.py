@@ -53,7 +53,7 @@ def test_worst_start_state_gives_the_liberty_value(order):
     assert pulse.worst([Bracket(value * 0.99, value, 12) for value in order]).resets == 0.3
     result = PulseResult("c2rn_1_tt_pulse")
     for start, value in zip(STARTS, order):
-        for number, point in enumerate(pulse.LIBERTY_POINTS):
+        for number, point in enumerate(pulse.liberty_points("c2rn_1")):
             result.brackets[("RESET_B", start, point)] = Bracket(value * 0.99 + number, value + number, 12)
     (width,) = pulse.liberty_widths(C2RN, result)
     assert (width.pin, width.low) == ("RESET_B", True)
@@ -62,7 +62,7 @@ def test_worst_start_state_gives_the_liberty_value(order):
 
 def test_missing_slew_fails():
     result = PulseResult("c2rn_1_tt_pulse")
-    result.brackets = {("RESET_B", start, pulse.LIBERTY_POINTS[0]): Bracket(0.1, 0.101, 12) for start in STARTS}
+    result.brackets = {("RESET_B", start, pulse.liberty_points("c2rn_1")[0]): Bracket(0.1, 0.101, 12) for start in STARTS}
     with pytest.raises(PulseError, match="lacks a width at slew 0.0230506 ns"):
         pulse.liberty_widths(C2RN, result)
 

@@ -52,15 +52,18 @@ def test_case_without_step_lines_fails(tmp_path):
 @pytest.mark.parametrize("path", LIBERTY, ids=lambda path: path.stem)
 def test_no_liberty_edge_is_faster_than_the_rule_assumes(path):
     assert LIBERTY, "no committed Liberty"
-    tables = re.findall(r'(?:rise|fall)_transition \("del_1_7_7"\) \{\s*index_1 \("[^"]*"\);\s*'
-                        r'index_2 \("([^"]*)"\);\s*values \(([^)]*)\)', path.read_text())
-    assert tables, f"{path}: no transition tables"
-    for index, values in tables:
-        loads = [float(value) for value in index.split(",")]
-        for row in re.findall(r'"([^"]*)"', values):
-            for load, value in zip(loads, row.split(","), strict=True):
-                assumed = (deck.FASTEST_EDGE + deck.FASTEST_EDGE_PER_PF * load * 1e-12) * 1e9
-                assert float(value) >= assumed, f"{path}: a {value} ns edge at {load} pF"
+    cells = re.split(r'\n\s*cell \("(\w+)"\) \{', path.read_text())[1:]
+    assert cells, f"{path}: no cells"
+    for name, body in zip(cells[::2], cells[1::2]):
+        tables = re.findall(r'(?:rise|fall)_transition \("del_1_7_7"\) \{\s*index_1 \("[^"]*"\);\s*'
+                            r'index_2 \("([^"]*)"\);\s*values \(([^)]*)\)', body)
+        assert tables, f"{path}: no transition tables in {name}"
+        for index, values in tables:
+            loads = [float(value) for value in index.split(",")]
+            for row in re.findall(r'"([^"]*)"', values):
+                for load, value in zip(loads, row.split(","), strict=True):
+                    assumed = (deck.FASTEST_EDGE + deck.FASTEST_EDGE_PER_PF * load / deck.drive(name) * 1e-12) * 1e9
+                    assert float(value) >= assumed, f"{path}: a {value} ns edge of {name} at {load} pF"
 
 
 # BOUNDS

@@ -57,7 +57,7 @@ def group(function: Function, corner: Corner, netlist: Path, options: str, lower
     """Every point and operating point that one cell needs at one corner, before it is split."""
     points = []
     for edge in function.edges():
-        grid = deck.grid() if edge.switches else deck.quiet_grid()
+        grid = deck.grid(function.cell) if edge.switches else deck.quiet_grid()
         points += [EdgePoint(edge, point) for point in grid]
     return Share(function, corner, netlist, options, points, lower_gmin=lower_gmin,
                  name=f"{function.cell}_{corner.name}")
@@ -89,13 +89,13 @@ def merge(function: Function, corner: Corner, results: list[ShareResult]) -> Sha
 
 # ASSEMBLY
 
-def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], output: str,
+def _table(results: list[tuple[str, dict[Point, measure.EdgeFigures]]], loads: tuple[float, ...], output: str,
            value: Callable[[measure.EdgeFigures], float]) -> list[list[float]]:
     """A figure of the side state that is slowest to output, at each point."""
     rows = []
     for slew in deck.SLEWS:
         row = []
-        for load in deck.LOADS:
+        for load in loads:
             point = Point(slew, load)
             _, figures = measure.slowest([(name, figures[point]) for name, figures in results], output)
             row.append(value(figures))
@@ -107,10 +107,11 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
              pulses: pulse.PulseResult | None = None) -> CellData:
     data = CellData(function, corner, area)
     edges = function.edges()
+    loads = deck.loads(function.cell)
 
     def figures_of(edge: Edge) -> dict[Point, measure.EdgeFigures]:
         tag = function.tag(edge)
-        grid = deck.grid() if edge.switches else deck.quiet_grid()
+        grid = deck.grid(function.cell) if edge.switches else deck.quiet_grid()
         missing = [point for point in grid if (tag, point) not in result.figures]
         if missing:
             raise measure.MeasureError(f"{function.cell} {corner.label}: {tag} lacks {len(missing)} points")
@@ -130,7 +131,7 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
 
                 # An edge that switches two outputs (the mutex's hand-over) gives each of their
                 # tables half its energy, so that a power tool that adds both counts it once.
-                energy = _table(named, output, lambda figures: figures.energy / len(figures.delays))
+                energy = _table(named, loads, output, lambda figures: figures.energy / len(figures.delays))
                 data.arcs.append(
                     Arc(
                         pin,
@@ -138,8 +139,8 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
                         output,
                         directions.pop(),
                         [name for name, _ in named],
-                        Table(_table(named, output, lambda figures: figures.delays[output])),
-                        Table(_table(named, output, lambda figures: figures.transitions[output])),
+                        Table(_table(named, loads, output, lambda figures: figures.delays[output])),
+                        Table(_table(named, loads, output, lambda figures: figures.transitions[output])),
                         Table(energy),
                     )
                 )
@@ -151,7 +152,7 @@ def assemble(function: Function, corner: Corner, area: float, result: ShareResul
             if edge.pin != pin:
                 continue
             figures = figures_of(edge)
-            point = Point(deck.SLEWS[CAPACITANCE_SLEW], deck.LOADS[0] if edge.switches else deck.QUIET_LOAD)
+            point = Point(deck.SLEWS[CAPACITANCE_SLEW], loads[0] if edge.switches else deck.QUIET_LOAD)
             caps[edge.rising].append(figures[point].capacitance)
         data.capacitance[pin] = (measure.largest(caps[True]), measure.largest(caps[False]))
 

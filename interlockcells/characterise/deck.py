@@ -8,8 +8,12 @@ from interlockcells.characterise.function import Edge, Function
 # GRID (kit conventions: ns, pF, 20-80% slew, straight ramp)
 
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
-LOADS = (0.0005, 0.001301666, 0.003388671, 0.008821836, 0.02296618, 0.05978859, 0.1556496)
+LOADS = (0.0005, 0.001301666, 0.003388671, 0.008821836, 0.02296618, 0.05978859, 0.1556496)  # pF at drive 1
 RAMP_PER_SLEW = 1 / 0.6  # full-swing ramp of a 20-80% slew
+
+# A cell's loads and the step's load term scale with its output drive, so that a stronger
+# output is tabled over the same edges and read with as many steps an edge.
+DRIVES = {"c2_2": 2}
 
 # STIMULUS TIMING
 
@@ -34,8 +38,8 @@ class StepRule:
     ceiling: float  # s, at no load
     ceiling_per_pf: float  # s
 
-    def step(self, point: "Point") -> float:
-        ceiling = self.ceiling + self.ceiling_per_pf * point.load
+    def step(self, point: "Point", drive: int = 1) -> float:
+        ceiling = self.ceiling + self.ceiling_per_pf * point.load / drive
         return min(max(point.ramp * 1e-9 * self.ramp_share, self.floor), ceiling)
 
 
@@ -72,6 +76,15 @@ class Point:
     @property
     def ramp(self) -> float:
         return self.slew * RAMP_PER_SLEW
+
+
+def drive(cell: str) -> int:
+    return DRIVES.get(cell, 1)
+
+
+def loads(cell: str) -> tuple[float, ...]:
+    """Load index of a cell, pF."""
+    return tuple(load * drive(cell) for load in LOADS)
 
 
 def settle(function: Function, point: Point) -> float:
@@ -122,8 +135,8 @@ def timing(function: Function, job: EdgePoint) -> tuple[float, float]:
     return start, start + point.ramp + settle(function, point)
 
 
-def grid() -> list[Point]:
-    return [Point(slew, load) for slew in SLEWS for load in LOADS]
+def grid(cell: str) -> list[Point]:
+    return [Point(slew, load) for slew in SLEWS for load in loads(cell)]
 
 
 def quiet_grid() -> list[Point]:
@@ -258,7 +271,7 @@ def share_deck(share: Share) -> str:
             f"* {function.tag(job.edge)} slew {job.point.slew:g} load {job.point.load:g}",
             *(f"alter {load_name(output)} c={job.point.load * 1e-12:.6e}" for output in function.outputs),
             *(f"alter @v{pin.lower()}[pwl] = [ {_vector(pwl(function, job, pin, vdd))} ]" for pin in function.inputs),
-            f"tran {_seconds(stop / 1000)} {_seconds(stop)} 0 {share.rule.step(job.point):.4e}",
+            f"tran {_seconds(stop / 1000)} {_seconds(stop)} 0 {share.rule.step(job.point, drive(function.cell)):.4e}",
             f"wrdata {point_file(number)} {probes(function)}",
             "destroy all",
         ]

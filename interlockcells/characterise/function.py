@@ -1,5 +1,5 @@
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 
 LEVELS = {"L": 0, "H": 1}
@@ -195,6 +195,8 @@ C2 = Function(
     storage=(("x", "Y", True),),
 )
 
+C2_2 = replace(C2, cell="c2_2")
+
 C2P = Function(
     cell="c2p_1",
     inputs=("A", "B"),
@@ -229,4 +231,4 @@ MUTEX = Function(
     storage=(("o1", "G1", True), ("o2", "G2", True)),
 )
 
-FUNCTIONS = {function.cell: function for function in (C2, C2P, C2RN, MUTEX)}
+FUNCTIONS = {function.cell: function for function in (C2, C2_2, C2P, C2RN, MUTEX)}

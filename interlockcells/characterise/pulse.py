@@ -30,8 +30,6 @@ TAIL = 0.1  # ns of transient past the read
 WIDTH_TOLERANCE = 1e-3  # share of the width between the measured pulse and the request
 TIMEOUT = 120.0  # s for one exchange with ngspice, model loading included
 
-LIBERTY_POINTS = [Point(slew, deck.LOADS[0]) for slew in deck.SLEWS]
-LOAD_POINT = Point(deck.SLEWS[0], deck.LOADS[-1])  # for the design note, not the Liberty
 
 RESULT = "pulse_result"
 MARK = "pulse_done"
@@ -158,11 +156,20 @@ def worst(brackets: list[Bracket]) -> Bracket:
     return max(brackets, key=lambda bracket: bracket.resets)
 
 
+def liberty_points(cell: str) -> list[Point]:
+    return [Point(slew, deck.loads(cell)[0]) for slew in deck.SLEWS]
+
+
+def load_point(cell: str) -> Point:
+    """The largest load at the fastest slew, for the design note, not the Liberty."""
+    return Point(deck.SLEWS[0], deck.loads(cell)[-1])
+
+
 def liberty_widths(function: Function, result: PulseResult) -> list[PulseWidth]:
     widths = []
     for pulse in pulse_pins(function):
         values = []
-        for point in LIBERTY_POINTS:
+        for point in liberty_points(function.cell):
             found = [result.brackets.get((pulse.pin, start, point)) for start in pulse.starts]
             if None in found:
                 raise PulseError(f"{result.name}: {pulse.pin} lacks a width at slew {point.slew:g} ns")
@@ -223,7 +230,7 @@ def trial_commands(function: Function, pulse: PulsePin, start: tuple[tuple[int, 
     return [
         f"alter {deck.load_name(output)} c={point.load * 1e-12:.6e}",
         *(f"alter @v{name.lower()}[pwl] = [ {_vector(values)} ]" for name, values in words.items()),
-        f"tran {stop / 1000 * 1e-9:.6e} {stop * 1e-9:.6e} 0 {deck.CHARACTERISATION.step(point):.4e}",
+        f"tran {stop / 1000 * 1e-9:.6e} {stop * 1e-9:.6e} 0 {deck.CHARACTERISATION.step(point, deck.drive(function.cell)):.4e}",
         f"meas tran pulse_held find v({output.lower()}) at={begin * 1e-9:.9g}",
         f"meas tran pulse_width trig v({pin}) val={middle:g} td={begin * 1e-9:.9g} {leading}=1"
         f" targ v({pin}) val={middle:g} td={begin * 1e-9:.9g} {trailing}=1",
@@ -352,7 +359,7 @@ def job(function: Function, corner: Corner, netlist: Path, options: str,
         points: list[Point] | None = None) -> PulseJob:
     if len(function.outputs) != 1:
         raise PulseError(f"{function.cell}: pulse widths are read on one output, and it has {len(function.outputs)}")
-    return PulseJob(function, corner, netlist, options, points or [*LIBERTY_POINTS, LOAD_POINT],
+    return PulseJob(function, corner, netlist, options, points or [*liberty_points(function.cell), load_point(function.cell)],
                     name=f"{function.cell}_{corner.name}_pulse")
 
 

@@ -146,7 +146,7 @@ def shares(netlists: Path, chosen: list[corners.Corner]) -> list[Share]:
         for corner in chosen:
             group = cell.group(function, corner, netlists / f"{name}.spice", options)
             points = [job for job in group.points if function.tag(job.edge) == tag]
-            if len(points) != len(deck.grid()):
+            if len(points) != len(deck.grid(name)):
                 raise ReferenceError(f"{name}: {tag} has {len(points)} points, not a whole grid")
             for rule_name, rule in RULES.items():
                 planned.append(Share(function, corner, group.netlist, options, points, rule=rule,

@@ -58,11 +58,11 @@ class Writer:
             self.line(INDENT + row(values) + ", \\")
         self.line(INDENT + row(rows[-1]) + ");")
 
-    def table(self, group: str, template: str, rows: list[list[float]], loads: bool = True) -> None:
+    def table(self, group: str, template: str, rows: list[list[float]], loads: tuple[float, ...] = ()) -> None:
         self.open(group, template)
         self.line(f"index_1 ({row(deck.SLEWS)});")
         if loads:
-            self.line(f"index_2 ({row(deck.LOADS)});")
+            self.line(f"index_2 ({row(loads)});")
         self.values(rows)
         self.close()
 
@@ -206,9 +206,9 @@ def cell(writer: Writer, data: CellData) -> None:
             writer.open("internal_power")
             writer.attribute("when", power.when)
             if power.rise is not None:
-                writer.table("rise_power", "power_inputs_1", [power.rise], loads=False)
+                writer.table("rise_power", "power_inputs_1", [power.rise])
             if power.fall is not None:
-                writer.table("fall_power", "power_inputs_1", [power.fall], loads=False)
+                writer.table("fall_power", "power_inputs_1", [power.fall])
             writer.close()
         for width in data.pulse_widths:
             if width.pin != pin:
@@ -216,7 +216,7 @@ def cell(writer: Writer, data: CellData) -> None:
             writer.open("timing")
             writer.attribute("related_pin", pin)
             writer.attribute("timing_type", "min_pulse_width")
-            writer.table("fall_constraint" if width.low else "rise_constraint", "pulse_1_7", [width.values], loads=False)
+            writer.table("fall_constraint" if width.low else "rise_constraint", "pulse_1_7", [width.values])
             writer.close()
         writer.close()
 
@@ -235,7 +235,8 @@ def output_pin(writer: Writer, data: CellData, output: str, node: str) -> None:
     writer.attribute("direction", "output")
     writer.attribute("internal_node", node)
     writer.attribute("state_function", node)
-    writer.attribute("max_capacitance", deck.LOADS[-1])
+    loads = deck.loads(function.cell)
+    writer.attribute("max_capacitance", loads[-1])
     writer.attribute("related_ground_pin", "VGND")
     writer.attribute("related_power_pin", "VPWR")
     writer.attribute("power_down_function", "(!VPWR + VGND)")
@@ -251,7 +252,7 @@ def output_pin(writer: Writer, data: CellData, output: str, node: str) -> None:
         writer.attribute("related_pin", pin)
         for group, arc in (("rise_power", rising), ("fall_power", falling)):
             if arc:
-                writer.table(group, "power_outputs_1", arc[0].energy.values)
+                writer.table(group, "power_outputs_1", arc[0].energy.values, loads)
         writer.close()
         writer.open("timing")
         writer.attribute("related_pin", pin)
@@ -259,7 +260,7 @@ def output_pin(writer: Writer, data: CellData, output: str, node: str) -> None:
         writer.attribute("timing_type", "combinational")
         for delay, slew, arc in (("cell_rise", "rise_transition", rising), ("cell_fall", "fall_transition", falling)):
             if arc:
-                writer.table(delay, "del_1_7_7", arc[0].delay.values)
-                writer.table(slew, "del_1_7_7", arc[0].transition.values)
+                writer.table(delay, "del_1_7_7", arc[0].delay.values, loads)
+                writer.table(slew, "del_1_7_7", arc[0].transition.values, loads)
         writer.close()
     writer.close()
