@@ -30,7 +30,7 @@ module c2_2 (
 
     specify
         (A => Y) = (0.195, 0.275);
-        (B => Y) = (0.196, 0.275);
+        (B => Y) = (0.195, 0.275);
     endspecify
 endmodule
 `endcelldefine

@@ -175,9 +175,10 @@ def test_loads_follow_the_drive():
     assert set(deck.DRIVES) <= set(FUNCTIONS)
 
 
-def test_double_drive_takes_the_step_of_half_the_load():
+def test_double_drive_takes_the_step_and_settle_of_half_the_load():
     point = Point(1.5, 0.3112992)
     assert deck.CHARACTERISATION.step(point, 2) == deck.CHARACTERISATION.step(Point(1.5, 0.1556496))
+    assert deck.settle(FUNCTIONS["c2_2"], point) == deck.settle(C2, Point(1.5, 0.1556496))
     text = deck.share_deck(share(FUNCTIONS["c2_2"], ROOT / "cells" / "c2_2.cdl", [point]))
     assert f"0 {deck.CHARACTERISATION.step(point, 2):.4e}\n" in text
     assert "Xdut a b 0 0 vpb vpwr y c2_2" in text

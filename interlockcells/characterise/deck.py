@@ -11,8 +11,8 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LOADS = (0.0005, 0.001301666, 0.003388671, 0.008821836, 0.02296618, 0.05978859, 0.1556496)  # pF at drive 1
 RAMP_PER_SLEW = 1 / 0.6  # full-swing ramp of a 20-80% slew
 
-# A cell's loads and the step's load term scale with its output drive, so that a stronger
-# output is tabled over the same edges and read with as many steps an edge.
+# A cell's loads, and the load terms of the settle time and the step, scale with its output
+# drive, so that a stronger output is tabled over the same edges and read with as many steps.
 DRIVES = {"c2_2": 2}
 
 # STIMULUS TIMING
@@ -89,7 +89,7 @@ def loads(cell: str) -> tuple[float, ...]:
 
 def settle(function: Function, point: Point) -> float:
     """Time in ns between input changes, long enough for the outputs to settle."""
-    return SETTLE + SETTLE_PER_PF_OF.get(function.cell, SETTLE_PER_PF) * point.load
+    return SETTLE + SETTLE_PER_PF_OF.get(function.cell, SETTLE_PER_PF) * point.load / drive(function.cell)
 
 
 @dataclass(frozen=True)
