@@ -9,7 +9,10 @@ capacitance in pF, leakage in nW, energy in pJ, delay at 50% of the supply,
 slew from 20% to 80%, a straight ramp driver whose full swing takes the slew
 divided by 0.6, and a 7 by 7 grid of input slew (0.01 to 1.5 ns, the kit's
 points) and load (0.5 fF to 155.6 fF, the loads of the kit's maj3_1, whose
-output stage matches c2_1's).
+output stage matches c2_1's). A cell whose output is stronger than c2_1's
+takes these loads times its drive, which is set per cell in ``DRIVES``
+(``interlockcells/characterise/deck.py``): c2_2, at drive 2, is tabled from
+1.0 to 311.3 fF, with ``max_capacitance`` at its largest load.
 
 ``make lib`` runs ``python -m interlockcells.characterise`` over the cells and
 writes ``build/lib/<corner>/interlockcells__<corner label>.lib``. ``make
@@ -83,7 +86,8 @@ one edge at a time, each with a 50 ps ramp and a settle of 1 ns plus 100 ns
 per pF of load, and then drives the measured edge. mutex2_1 settles at
 400 ns per pF, because its grants pull up through two 0.42 um pfets in
 series (on the schematic at ss, G1 rises in 9.5 ns at 155.6 fF and is within
-1% of its rail 26 ns after the request). Every output is loaded by a
+1% of its rail 26 ns after the request). The load term is divided by the
+cell's drive, so c2_2 settles at 50 ns per pF. Every output is loaded by a
 capacitor of the point's load, as in signoff's own runs.
 
 .. list-table::
@@ -176,7 +180,8 @@ within 0.2%. The rule takes the fastest output edge of the library at each
 load, a 20-80% time of 26 ps at no load and 4 ns a pF more (mutex2_1's
 grant fall at tt, 28.0 ps at 0.5 fF; it was c2p_1's 28.9 ps before the
 mutex, and c2_1's 30 ps before the family was sized), and steps a tenth of
-it. The input charge needs the ramp itself
+it. A cell of higher drive has edges that much faster per pF, so its load
+term is divided by the drive. The input charge needs the ramp itself
 resolved, so the step is also at most a fifth of the ramp, and never below
 0.5 ps. The reference step of the first Liberty was the ramp over 20 (at least
 0.5 ps), at most 2 ps plus 50 ps a pF.
@@ -184,16 +189,17 @@ resolved, so the step is also at most a fifth of the ramp, and never below
 ``tests/test_step_reference.py`` holds the rule to the bounds that the
 Liberty needs, on a committed case (``tests/cases/characterise/
 step_reference.txt``, written by ``make step-reference``): the whole 7 by 7
-grid of one arc of each cell (c2_1 A rise with B = 1, c2p_1 B rise with
-A = 1, c2rn_1 RESET_B fall with A = 1 and B = 0) at both corners, run at the
-reference step and at the rule's. Every
+grid of one arc of each cell (c2_1 A rise with B = 1, c2_2 A fall with
+B = 0, c2p_1 B rise with A = 1, c2rn_1 RESET_B fall with A = 1 and B = 0)
+at both corners, run at the reference step and at the rule's. c2_2's arc is
+a fall, its fastest edge, over twice c2_1's loads. Every
 delay and slew must lie within 0.5% (or 0.2 ps) of the reference, and every
 energy and capacitance within 1%. A third run at a step too coarse (half the
 ramp, at most 30 ps plus 1.5 ns a pF) must break the bounds, and it does. The
 same file checks that no transition in the committed Liberty is faster than
 the edge that the rule assumes, so a faster cell cannot slip under it.
 
-.. list-table:: The rule against the reference step, largest difference over 294 points (``make step-reference`` on the change that added mutex2_1)
+.. list-table:: The rule against the reference step, largest difference over 392 points (``python -m interlockcells.characterise.reference`` on the change that added c2_2)
    :header-rows: 1
 
    * - Figure
@@ -206,16 +212,16 @@ the edge that the rule assumes, so a faster cell cannot slip under it.
      - 3.2%
    * - transition
      - 0.5% or 0.2 ps
-     - 0.288%
+     - 0.312%
      - 26.1%
    * - energy
      - 1%
      - 0.55%
-     - 5.4%
+     - 8.8%
    * - capacitance
      - 1%
      - 0.43%
-     - 1.6%
+     - 3.4%
 
 mutex2_1 has no arc in the case. Its reference run at the 0.5 ps step of the
 smallest ramp needs more than the 100000 timepoints that bound a transient

@@ -8,7 +8,7 @@ from interlockcells.characterise.deck import Share, StepRule
 from interlockcells.characterise.function import FUNCTIONS
 from interlockcells.numbers import finite
 
-ARCS = {"c2_1": "A_rise_B1_Y0", "c2p_1": "B_rise_A1_Y0", "c2rn_1": "RESET_B_fall_A1_B0_Y1"}  # one arc of each cell, by edge tag
+ARCS = {"c2_1": "A_rise_B1_Y0", "c2_2": "A_fall_B0_Y1", "c2p_1": "B_rise_A1_Y0", "c2rn_1": "RESET_B_fall_A1_B0_Y1"}  # one arc of each cell, by edge tag
 CASE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "characterise" / "step_reference.txt"
 
 # Bounds that the Liberty needs
