@@ -103,11 +103,12 @@ Delay against c2_1
 
 The Liberty tables c2_2 over twice c2_1's loads (1.0 to 311.3 fF, and
 ``max_capacitance`` 0.3113 pF), set by its drive in the characteriser
-(``DRIVES`` in ``interlockcells/characterise/deck.py``). The step's load
-term is halved with it, so an edge is read with as many steps as in c2_1.
+(``DRIVES`` in ``interlockcells/characterise/deck.py``). The load terms of
+the max step and of the settle time are halved with it, so an edge is read
+with as many steps as in c2_1.
 The figures below come from ``python -m interlockcells.characterise c2_1
-c2_2 --runs build/characterise_c22`` on the change that added the per-cell
-loads. They give the slower of the A and B arcs at 10 ps input slew and
+c2_2 --runs build/characterise_c22`` on the change that added c2_2.
+They give the slower of the A and B arcs at 10 ps input slew and
 each cell's largest load.
 
 .. list-table:: Delay in ns at the largest Liberty load, 10 ps slew
