@@ -10,7 +10,7 @@ export SDC_FILE      = $(BLOCK_DIR)constraint.sdc
 
 # OUR CELLS
 # Layout and LEF as just built, Liberty as committed (signoff's rebuilt check holds the two together).
-INTERLOCK_CELLS ?= c2_1 c2p_1 c2rn_1 mutex2_1
+INTERLOCK_CELLS ?= c2_1 c2_2 c2wk_1 c2p_1 c2rn_1 mutex2_1
 export ADDITIONAL_LEFS = $(PROJECT)/lef/interlockdbl.lef $(INTERLOCK_CELLS:%=$(PROJECT)/build/lef/%.lef)
 export ADDITIONAL_LIBS = $(PROJECT)/lib/interlockcells__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(INTERLOCK_CELLS:%=$(PROJECT)/build/gds/%.gds)

@@ -363,7 +363,7 @@ foreach library [get_libs *] {
         fail "library [get_name $library] is not at $corner"
     }
 }
-foreach cell {c2_1 c2p_1 c2rn_1 mutex2_1} {
+foreach cell {c2_1 c2_2 c2wk_1 c2p_1 c2rn_1 mutex2_1} {
     set found [get_lib_cells -quiet */$cell]
     if {[llength $found] != 1} {
         fail "$cell is in [llength $found] libraries, not 1"

@@ -41,7 +41,7 @@ module pipeline (
     endgenerate
 
     // ACKNOWLEDGE JOIN
-    join4 ack_join (.in(lane_ack), .out(taken));
+    acknowledge_join4 ack_join (.in(lane_ack), .out(taken));
 
     // REQUEST JOIN
     join4 request_join (.in(lane_request), .out(ROUT));
@@ -108,6 +108,19 @@ module join4 (
     c2_1 join_low (.A(in[0]), .B(in[1]), .Y(low));
     c2_1 join_high (.A(in[2]), .B(in[3]), .Y(high));
     c2_1 join_root (.A(low), .B(high), .Y(out));
+endmodule
+
+// Four-way acknowledge join: its root drives taken across the block to the merge, so it is c2_2.
+module acknowledge_join4 (
+    input  [3:0] in,
+    output       out
+);
+    wire low;
+    wire high;
+
+    c2_1 join_low (.A(in[0]), .B(in[1]), .Y(low));
+    c2wk_1 join_high (.A(in[2]), .B(in[3]), .Y(high));
+    c2_2 join_root (.A(low), .B(high), .Y(out));
 endmodule
 
 // One byte through three stages, each with its own controller.
