@@ -20,7 +20,7 @@ XKP1 x Y kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP2 kp1 Y kp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP3 kp2 Y kp3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP4 kp3 Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* OUTPUT INVERTER, sharing the pull-down and pull-up strips
+* OUTPUT INVERTER, in the keeper's strips
 XNI Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPI Y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XPI Y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ENDS c2wk_1

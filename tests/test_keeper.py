@@ -100,15 +100,15 @@ def read(text: str) -> list[Contest]:
 
 def test_good_log():
     found = {item.write: item for item in read((CASES / "good.log").read_text())}
-    assert found["y0"].stack == pytest.approx(135.0944e-12) and found["y0"].keeper == pytest.approx(46.7636e-12)
-    assert found["y1"].stack == pytest.approx(207.339e-12) and found["y1"].keeper == pytest.approx(18.2953e-12)
-    assert found["y0"].trip == pytest.approx(0.1892245)
+    assert found["y0"].stack == pytest.approx(135.9704e-12) and found["y0"].keeper == pytest.approx(46.4749e-12)
+    assert found["y1"].stack == pytest.approx(204.901e-12) and found["y1"].keeper == pytest.approx(18.3481e-12)
+    assert found["y0"].trip == pytest.approx(0.1787901)
     assert found["y0"].written and found["y1"].written
 
 
-@pytest.mark.parametrize("stack, verdict", [("9.446247e-11", True), ("9.259193e-11", False)])
+@pytest.mark.parametrize("stack, verdict", [("9.387930e-11", True), ("9.202030e-11", False)])
 def test_log_just_past_the_factor(stack, verdict):
-    text = (CASES / "good.log").read_text().replace("stack_v0p40_p2_w0p55_k4_y0 = 1.350944e-10",
+    text = (CASES / "good.log").read_text().replace("stack_v0p40_p2_w0p55_k4_y0 = 1.359704e-10",
                                                     f"stack_v0p40_p2_w0p55_k4_y0 = {stack}")
     found = read(text)
     assert keeper.worst(found).write == "y0"
@@ -117,7 +117,7 @@ def test_log_just_past_the_factor(stack, verdict):
 
 @pytest.mark.parametrize("case, message", [
     ("truncated", "no figure stack_v0p40_p2_w0p55_k4_y1"),
-    ("garbled", "keeper_v0p40_p2_w0p55_k4_y1 '1.829530e-1l' is not a number"),
+    ("garbled", "keeper_v0p40_p2_w0p55_k4_y1 '1.834810e-1l' is not a number"),
 ])
 def test_bad_log_fails(case, message):
     with pytest.raises(KeeperError, match=re.escape(message)):
@@ -125,8 +125,8 @@ def test_bad_log_fails(case, message):
 
 
 def test_current_the_wrong_way_fails():
-    text = (CASES / "good.log").read_text().replace("keeper_v0p40_p2_w0p55_k4_y0 = -4.67636e-11",
-                                                    "keeper_v0p40_p2_w0p55_k4_y0 = 4.67636e-11")
+    text = (CASES / "good.log").read_text().replace("keeper_v0p40_p2_w0p55_k4_y0 = -4.64749e-11",
+                                                    "keeper_v0p40_p2_w0p55_k4_y0 = 4.64749e-11")
     with pytest.raises(KeeperError, match="not both pushing their own way"):
         read(text)
 

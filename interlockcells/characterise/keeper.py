@@ -16,8 +16,8 @@ RUNS = ROOT / "build" / "keeper"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTH = 0.15  # um, every device
-KEEPER_WIDTH = 0.42  # um, the smallest with a model
-PULL_DOWN_WIDTH = 0.42  # um, also the output nfet, which shares its strip
+KEEPER_WIDTH = 0.42  # um, the smallest with a model; also the output inverter, which shares the keeper's strips
+PULL_DOWN_WIDTH = 0.42  # um
 
 # GRID
 PAIRS = (1, 2, 3, 4)
@@ -55,8 +55,8 @@ class Sizes:
 
     @property
     def columns(self) -> int:
-        """Contact columns of the widest strip: the stacks and the output inverter in the lower half, the keeper in the upper."""
-        return max(2 * self.pairs + 2, self.depth + 1)
+        """Contact columns of the widest strip: the stacks in the lower half, the keeper and output inverter in the upper."""
+        return max(2 * self.pairs + 1, self.depth + 2)
 
 
 CHOSEN = Sizes(pairs=2, finger=0.55, depth=4)
@@ -96,7 +96,7 @@ def devices(sizes: Sizes) -> dict[str, list[Device]]:
                     Device(f"XPB{pair}", f"p{pair}", "B", "VPWR", PFET, sizes.finger)]
     keeper = (stack("XKN", "x", "Y", "VGND", sizes.depth, NFET, KEEPER_WIDTH)
               + stack("XKP", "x", "Y", "VPWR", sizes.depth, PFET, KEEPER_WIDTH))
-    inverter = [Device("XNI", "Y", "x", "VGND", NFET, PULL_DOWN_WIDTH), Device("XPI", "Y", "x", "VPWR", PFET, sizes.finger)]
+    inverter = [Device("XNI", "Y", "x", "VGND", NFET, KEEPER_WIDTH), Device("XPI", "Y", "x", "VPWR", PFET, KEEPER_WIDTH)]
     return {"pull_down": pull_down, "pull_up": pull_up, "keeper": keeper, "inverter": inverter}
 
 
