@@ -1,10 +1,11 @@
 PYTHON ?= .venv/bin/python
 PYTEST ?= .venv/bin/pytest
 PYTHON_SYSTEM ?= python3
-CELLS := c2_1 c2p_1 c2rn_1 mutex2_1
+CELLS := c2_1 c2p_1 c2rn_1 c2wk_1 mutex2_1
 PINS_c2_1 := --pin A:INPUT --pin B:INPUT --pin Y:OUTPUT
 PINS_c2p_1 := --pin A:INPUT --pin B:INPUT --pin Y:OUTPUT
 PINS_c2rn_1 := --pin A:INPUT --pin B:INPUT --pin RESET_B:INPUT --pin Y:OUTPUT
+PINS_c2wk_1 := --pin A:INPUT --pin B:INPUT --pin Y:OUTPUT
 PINS_mutex2_1 := --pin R1:INPUT --pin R2:INPUT --pin G1:OUTPUT --pin G2:OUTPUT
 
 GDS := $(CELLS:%=build/gds/%.gds)

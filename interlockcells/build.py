@@ -2,9 +2,10 @@ import argparse
 import pathlib
 
 from interlockcells.cells.c2 import c2_1, c2p_1, c2rn_1
+from interlockcells.cells.c2wk import c2wk_1
 from interlockcells.cells.mutex import mutex2_1
 
-GENERATORS = {"c2_1": c2_1, "c2p_1": c2p_1, "c2rn_1": c2rn_1, "mutex2_1": mutex2_1}
+GENERATORS = {"c2_1": c2_1, "c2p_1": c2p_1, "c2rn_1": c2rn_1, "c2wk_1": c2wk_1, "mutex2_1": mutex2_1}
 
 
 def main() -> None:

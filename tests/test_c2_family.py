@@ -10,7 +10,7 @@ from interlockcells.cells.c2 import Widths
 from interlockcells.tech.layers import layer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SITES = {"c2_1": 6, "c2p_1": 5, "c2rn_1": 7}
+SITES = {"c2_1": 6, "c2p_1": 5, "c2rn_1": 7, "c2wk_1": 6}
 CELLS = sorted(SITES)
 
 

@@ -162,6 +162,24 @@ def test_plus_edge_sensitive_path_in_ns(cases, tmp_path):
     assert simulate(tmp_path, ["11", "10", "00"], model, 2.34, ("-gspecify",))[-1] == "0"
 
 
+# C2WK_1
+# Same statetable as c2_1, with its own model.
+
+KEEPER_MODEL = ROOT / "cells" / "c2wk_1.v"
+
+
+def test_keeper_starts_at_x_and_holds_it(tmp_path):
+    assert simulate(tmp_path, ["01", "10"], KEEPER_MODEL) == ["x", "x", "x"]
+
+
+def test_keeper_follows_and_holds(tmp_path):
+    assert simulate(tmp_path, ["00", "10", "11", "01", "00"], KEEPER_MODEL) == ["x", "0", "0", "1", "1", "0"]
+
+
+def test_keeper_unknown_input(tmp_path):
+    assert simulate(tmp_path, ["11", "x1", "0x"], KEEPER_MODEL) == ["x", "1", "1", "x"]
+
+
 # C2RN_1
 
 RESET_MODEL = ROOT / "cells" / "c2rn_1.v"

@@ -195,6 +195,14 @@ C2 = Function(
     storage=(("x", "Y", True),),
 )
 
+C2WK = Function(
+    cell="c2wk_1",
+    inputs=("A", "B"),
+    outputs=("Y",),
+    rows=C2.rows,
+    storage=(("x", "Y", True),),
+)
+
 C2P = Function(
     cell="c2p_1",
     inputs=("A", "B"),
@@ -229,4 +237,4 @@ MUTEX = Function(
     storage=(("o1", "G1", True), ("o2", "G2", True)),
 )
 
-FUNCTIONS = {function.cell: function for function in (C2, C2P, C2RN, MUTEX)}
+FUNCTIONS = {function.cell: function for function in (C2, C2WK, C2P, C2RN, MUTEX)}
