@@ -26,6 +26,7 @@ DEPTHS = (2, 3, 4, 5, 6)
 LOW_SUPPLY = 0.4  # V
 CORNERS = ("tt", "ss")
 FACTOR = 2.0  # the writing stack's current over the keeper's, at least
+SKEWED = ("sf", "fs")  # kit corners outside the locked limits, at 25 C
 LOWEST_SUPPLIES = tuple(round(0.40 - 0.01 * step, 2) for step in range(31))  # V, 0.40 down to 0.10
 
 
@@ -449,13 +450,13 @@ def grid() -> list[Sizes]:
 # TABLES
 
 def contest_table(contests: list[Contest]) -> str:
-    rows = ["corner  supply  pairs  finger  depth  write  trip V  meet V  stack pA  keeper pA  ratio"]
+    rows = ["corner  supply  pairs  finger  depth  write  trip V  meet V  stack pA  keeper pA     ratio"]
     for contest in contests:
         sizes = contest.sizes
         rows.append(
             f"{contest.corner:<6}{contest.supply:>7.2f}{sizes.pairs:>7}{sizes.finger:>8.2f}{sizes.depth:>7}"
             f"{contest.write:>7}{contest.trip:>8.3f}{contest.meet:>8.3f}{contest.stack * 1e12:>10.2f}"
-            f"{contest.keeper * 1e12:>11.2f}{contest.ratio:>7.2f}"
+            f"{contest.keeper * 1e12:>11.2f}{contest.ratio:>10.2f}"
         )
     return "\n".join(rows)
 
@@ -483,8 +484,15 @@ def main() -> None:
     parser = argparse.ArgumentParser(description="DC contest of c2wk_1's writing stacks against its keeper at 0.4 V.")
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--lowest", action="store_true", help="the chosen sizes from 0.4 V down, for the lowest write supply")
+    parser.add_argument("--skewed", action="store_true", help="the chosen sizes at the sf and fs corners, 25 C")
     arguments = parser.parse_args()
     names = arguments.corner or list(CORNERS)
+
+    if arguments.skewed:
+        for process in SKEWED:
+            where = Corner(process, process, LOW_SUPPLY, 25.0)
+            print(contest_table(run_part(where, [CHOSEN], (LOW_SUPPLY,), RUNS / "skewed" / where.label)))
+        return
 
     if arguments.lowest:
         for name in names:
