@@ -1,4 +1,4 @@
-C-elements of the paper's Table I at 0.4 V: c2_1, maj3_1 with X fed back to C, a dynamic C-element
+C-elements of the paper's Table I at 0.4 V: c2_1, c2wk_1, maj3_1 with X fed back to C, a dynamic C-element
 
 .param cload = 5f
 .param tphase = {5n*(1 + exp((1.08 - vdd)/0.06))}
@@ -12,6 +12,7 @@ C-elements of the paper's Table I at 0.4 V: c2_1, maj3_1 with X fed back to C, a
 * SUPPLIES
 * Each cell has a supply of its own, on VPWR and VPB.
 vc2 vpwr_c2 0 {vdd}
+vc2wk vpwr_c2wk 0 {vdd}
 vmaj3 vpwr_maj3 0 {vdd}
 vdynamic vpwr_dynamic 0 {vdd}
 
@@ -25,12 +26,12 @@ vb b 0 pwl(0 0 {2*tphase} 0 {2*tphase + tramp} {vdd} {4*tphase} {vdd} {4*tphase 
 + {6*tphase} 0 {6*tphase + tramp} {vdd} {8*tphase} {vdd} {8*tphase + tramp} 0)
 
 * CELLS UNDER TEST
-* c2wk_1 joins here, with its own supply and figures, once it is drawn.
-* Until then the runner reports its row as not built.
 xc2 a b 0 0 vpwr_c2 vpwr_c2 yc2 c2_1
+xc2wk a b 0 0 vpwr_c2wk vpwr_c2wk yc2wk c2wk_1
 xmaj3 a b ymaj3 0 0 vpwr_maj3 vpwr_maj3 ymaj3 sky130_fd_sc_hd__maj3_1
 xdynamic a b 0 0 vpwr_dynamic vpwr_dynamic ydynamic dynamic_c2
 cload_c2 yc2 0 {cload}
+cload_c2wk yc2wk 0 {cload}
 cload_maj3 ymaj3 0 {cload}
 cload_dynamic ydynamic 0 {cload}
 
@@ -55,10 +56,12 @@ end
 let half = supply/2
 let at = 5.5*tphase
 meas tran c2_rise_s trig v(b) val=$&half td=$&at rise=1 targ v(yc2) val=$&half td=$&at rise=1
+meas tran c2wk_rise_s trig v(b) val=$&half td=$&at rise=1 targ v(yc2wk) val=$&half td=$&at rise=1
 meas tran maj3_rise_s trig v(b) val=$&half td=$&at rise=1 targ v(ymaj3) val=$&half td=$&at rise=1
 meas tran dynamic_rise_s trig v(b) val=$&half td=$&at rise=1 targ v(ydynamic) val=$&half td=$&at rise=1
 let at = 7.5*tphase
 meas tran c2_fall_s trig v(b) val=$&half td=$&at fall=1 targ v(yc2) val=$&half td=$&at fall=1
+meas tran c2wk_fall_s trig v(b) val=$&half td=$&at fall=1 targ v(yc2wk) val=$&half td=$&at fall=1
 meas tran maj3_fall_s trig v(b) val=$&half td=$&at fall=1 targ v(ymaj3) val=$&half td=$&at fall=1
 meas tran dynamic_fall_s trig v(b) val=$&half td=$&at fall=1 targ v(ydynamic) val=$&half td=$&at fall=1
 
@@ -69,14 +72,16 @@ meas tran dynamic_fall_s trig v(b) val=$&half td=$&at fall=1 targ v(ydynamic) va
 let cycle = 4.5*tphase
 let cycle_end = 8.5*tphase
 meas tran c2_charge integ i(vc2) from=$&cycle to=$&cycle_end
+meas tran c2wk_charge integ i(vc2wk) from=$&cycle to=$&cycle_end
 meas tran maj3_charge integ i(vmaj3) from=$&cycle to=$&cycle_end
 meas tran dynamic_charge integ i(vdynamic) from=$&cycle to=$&cycle_end
 meas tran c2_mean_a avg i(vc2) from=$&cycle to=$&cycle_end
+meas tran c2wk_mean_a avg i(vc2wk) from=$&cycle to=$&cycle_end
 meas tran maj3_mean_a avg i(vmaj3) from=$&cycle to=$&cycle_end
 meas tran dynamic_mean_a avg i(vdynamic) from=$&cycle to=$&cycle_end
 * The supply currents go to a raw file too, so that the charge can be
 * integrated outside ngspice.
-write table1.raw i(vc2) i(vmaj3) i(vdynamic) v(a) v(b) v(yc2) v(ymaj3) v(ydynamic)
+write table1.raw i(vc2) i(vc2wk) i(vmaj3) i(vdynamic) v(a) v(b) v(yc2) v(yc2wk) v(ymaj3) v(ydynamic)
 
 * SETTLING
 * The output must be on its level over the second half of every phase from
@@ -86,7 +91,7 @@ let phase = 0
 while phase < length(level)
   let late = (time gt (4.5 + phase)*tphase)*(time lt (5 + phase)*tphase)
   let high = level[phase]
-  foreach cell c2 maj3 dynamic
+  foreach cell c2 c2wk maj3 dynamic
     let peak = vecmax(late*v(y$cell))
     let dip = vecmin(late*v(y$cell) + (1 - late)*supply)
     if (high and dip < 0.9*supply) or (not high and peak > 0.1*supply)
@@ -107,6 +112,12 @@ if good
   let c2_energy_fj = -1e15*supply*c2_charge
   let c2_current_pa = -1e12*c2_mean_a
   let c2_edp_pj_ns = 1e-3*c2_energy_fj*c2_delay_ns
+  let c2wk_rise_ns = 1e9*c2wk_rise_s
+  let c2wk_fall_ns = 1e9*c2wk_fall_s
+  let c2wk_delay_ns = (c2wk_rise_ns + c2wk_fall_ns)/2
+  let c2wk_energy_fj = -1e15*supply*c2wk_charge
+  let c2wk_current_pa = -1e12*c2wk_mean_a
+  let c2wk_edp_pj_ns = 1e-3*c2wk_energy_fj*c2wk_delay_ns
   let maj3_rise_ns = 1e9*maj3_rise_s
   let maj3_fall_ns = 1e9*maj3_fall_s
   let maj3_delay_ns = (maj3_rise_ns + maj3_fall_ns)/2
@@ -120,6 +131,7 @@ if good
   let dynamic_current_pa = -1e12*dynamic_mean_a
   let dynamic_edp_pj_ns = 1e-3*dynamic_energy_fj*dynamic_delay_ns
   print c2_rise_ns c2_fall_ns c2_delay_ns c2_energy_fj c2_current_pa c2_edp_pj_ns
+  print c2wk_rise_ns c2wk_fall_ns c2wk_delay_ns c2wk_energy_fj c2wk_current_pa c2wk_edp_pj_ns
   print maj3_rise_ns maj3_fall_ns maj3_delay_ns maj3_energy_fj maj3_current_pa maj3_edp_pj_ns
   print dynamic_rise_ns dynamic_fall_ns dynamic_delay_ns dynamic_energy_fj dynamic_current_pa dynamic_edp_pj_ns
   let cycle_start_us = 1e6*cycle

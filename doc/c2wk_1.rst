@@ -194,6 +194,9 @@ against the keeper's 886 pA when Y = 0 is written (ratio 0.005), and at fs
 skewed. The other C-elements of the library are not ratioed and switch at
 every corner.
 
+Against the other C-element styles at 0.4 V tt (delay, energy, mean
+current), see the Table I comparison in the retention note.
+
 Hold
 ----
 

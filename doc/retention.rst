@@ -416,10 +416,9 @@ by side at 0.4 V, tt 25 C. c2_1 stands for the Van Berkel column,
 sky130_fd_sc_hd__maj3_1 with X fed back to C for the static Sutherland column
 and the dynamic C-element in ``tests/cases/dynamic_c2`` (two pfets and two
 nfets in series on its storage node, no keeper, 0.42 um devices, 0.5 fF on
-the node) for the Dynamic column. c2_1 and maj3_1 are the netlists that
-``signoff extract`` writes. The weak-feedback c2wk_1 of the Martin column is
-not drawn yet, so its row reads as not built. Once its netlist exists, a run
-fails until the deck instantiates it.
+the node) for the Dynamic column, and c2wk_1, held by a weak feedback
+inverter, for the Martin column. c2_1, c2wk_1 and maj3_1 are the netlists
+that ``signoff extract`` writes.
 
 One pair of sources drives every cell, each into 5 fF and from a supply of
 its own on VPWR and VPB. The inputs change in turn (A rise, B rise, A fall,
@@ -449,9 +448,10 @@ Results
 ~~~~~~~
 
 The run was ``python -m interlockcells.characterise.bench table1 --corner tt
---vdd 0.4`` on commit 582fb8d, which took 8 s. The rank among the built cells
-(1 is the lowest) follows each figure, and the paper's rank is among its
-four columns.
+--vdd 0.4`` on commit 582fb8d, which took 8 s. The c2wk_1 column comes from
+the same command once c2wk_1 was in the deck, which left the other three
+columns unchanged. The rank among our cells (1 is the lowest) follows each
+figure, and the paper's rank is among its four columns.
 
 .. list-table:: Paper's Table I and ours at 0.4 V
    :header-rows: 1
@@ -469,7 +469,7 @@ four columns.
      - 31.3 (1)
      - 1.754 (1)
      - 138.9 (4)
-     - not built
+     - 4.486 (4)
      - 39.7 (3)
      - 3.721 (3)
      - 36.9 (2)
@@ -478,7 +478,7 @@ four columns.
      - 12.5 (1)
      - 1.174 (1)
      - 59.5 (4)
-     - not built
+     - 2.991 (4)
      - 15.5 (3)
      - 2.461 (3)
      - 14.8 (2)
@@ -487,18 +487,18 @@ four columns.
      - 63.2 (2)
      - 19856 (1)
      - 101 (4)
-     - not built
+     - 30543 (3)
      - 67.9 (3)
-     - 44645 (3)
+     - 44645 (4)
      - 45.4 (1)
      - 20949 (2)
    * - EDP (pJ ns)
      - 0.79 (2)
      - 23.3 (1)
      - 6.01 (4)
-     - not built
+     - 91.3 (3)
      - 1.05 (3)
-     - 109.9 (3)
+     - 109.9 (4)
      - 0.67 (1)
      - 43.5 (2)
    * - state retention
@@ -506,7 +506,7 @@ four columns.
      - no (``test_hold_bench_sees_the_dynamic_c_element_leak``, Dynamic
        C-element above)
      - yes
-     - not built
+     - see the hold rows
      - yes
      - see the hold rows
      - yes
@@ -520,10 +520,10 @@ four columns.
      - Ours
    * - mean current, total energy
      - Dynamic, Van Berkel, Sutherland, Martin
-     - dynamic_c2, c2_1, maj3_1
+     - dynamic_c2, c2_1, maj3_1, c2wk_1
    * - delay, EDP
      - Van Berkel, Dynamic, Sutherland, Martin
-     - dynamic_c2, c2_1, maj3_1
+     - dynamic_c2, c2_1, c2wk_1, maj3_1
 
 For current and energy our order is the paper's. For delay and EDP the
 paper puts Van Berkel ahead of the dynamic element, and we do not: c2_1 is
@@ -532,9 +532,11 @@ paper puts Van Berkel ahead of the dynamic element, and we do not: c2_1 is
 storage node carries less than half the capacitance of x in c2_1 (1.45
 against 3.20 fF in the hand calculation below), which makes up for its
 smaller output pair. maj3_1 fed back is about twice as slow as c2_1, as in
-the versus_maj3 bench. Among the styles that retain their state, c2_1 draws
-the least and is the fastest, which is the paper's conclusion, though c2wk_1
-is still to be added.
+the versus_maj3 bench. c2wk_1 draws the most, as the paper's Martin column
+does, because every write fights its keeper, but it is faster than maj3_1
+(rise 33.2 and fall 27.9 us), where the paper puts Martin last. Among the
+styles that retain their state, c2_1 draws the least and is the fastest,
+which is the paper's conclusion.
 
 The absolute figures do not compare. The paper's delays are three orders of
 magnitude shorter than ours, in a technology and at sizes that are not ours.

@@ -108,9 +108,9 @@ MUTEX_RACE = Bench("mutex_race", ("mutex2_1",), ("overlap_pct", "glitch_pct", "b
 HOLDS = {f"hold_{cell}": Bench(f"hold_{cell}", (cell,), hold.figures(FUNCTIONS[cell])) for cell in hold.CELLS}
 GMIN = re.compile(r"\bgmin\s*=\s*[0-9.eE+-]+")
 
-# The dynamic C-element has no layout and lives with the tests. c2wk_1 is not
-# drawn yet: its row reads as not built while its netlist is missing, and once
-# the netlist exists a run fails until the deck prints the row.
+# The dynamic C-element has no layout and lives with the tests. c2wk_1 stays
+# pending, so that a deck written before its extraction leaves its include out
+# and its row reads as not built; a run of such a deck stops in ngspice.
 TABLE_I = Table(
     (("c2", "c2_1"), ("c2wk", "c2wk_1"), ("maj3", "sky130_fd_sc_hd__maj3_1"), ("dynamic", "dynamic_c2")),
     ("rise_ns", "fall_ns", "delay_ns", "energy_fj", "current_pa", "edp_pj_ns"),
