@@ -186,6 +186,18 @@ the cell still switches, but the output inverter's gain no longer brings the
 nodes within 10% of their rails. The lowest supply at
 which c2wk_1 is written is 0.14 V at both corners.
 
+The contest at each corner's own supply (``--corner-supply``) is much
+closer, because the hvt pull-up gains less from the higher supply than the
+keeper's nfets do. Writing Y = 0 gives the pull-up 1.18 times the keeper's
+current at the trip point at tt 1.8 V and 1.45 times at ss 1.6 V. The
+transient writes both states at both points, but with little margin. No
+6-column size reaches 2 at both supplies (the best, two pairs of 0.84 um
+fingers four deep, gives 2.02 at 0.4 V and 1.83 at the corner supplies).
+Seven columns would: three pairs of 0.84 um fingers with the same keeper
+give 3.04 and 2.75. We kept the 6-column cell, which meets the 0.4 V
+contest that sets the sizing, and the margin at the corner supplies stays
+open.
+
 The locked corners are tt and ss. At the skewed corners the ratioed write
 fails at 0.4 V (``--skewed``): at sf 25 C the pull-up carries 4.1 pA
 against the keeper's 886 pA when Y = 0 is written (ratio 0.005), and at fs

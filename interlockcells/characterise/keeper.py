@@ -430,9 +430,10 @@ def lowest_written(writes: list[Written]) -> float | None:
     return lowest
 
 
-def run_writes(corner_name: str, supplies: tuple[float, ...] = LOWEST_SUPPLIES, runs: Path = RUNS) -> list[Written]:
+def run_writes(corner_name: str, supplies: tuple[float, ...] = LOWEST_SUPPLIES, runs: Path = RUNS,
+               folder: str = "write") -> list[Written]:
     where = bench.point(corner_name)
-    directory = Path(runs) / "write" / where.label
+    directory = Path(runs) / folder / where.label
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / "keeper_write.sp"
     deck.write_text(write_deck(where, supplies))
@@ -485,6 +486,7 @@ def main() -> None:
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--lowest", action="store_true", help="the chosen sizes from 0.4 V down, for the lowest write supply")
     parser.add_argument("--skewed", action="store_true", help="the chosen sizes at the sf and fs corners, 25 C")
+    parser.add_argument("--corner-supply", action="store_true", help="the grid at each corner's own supply, not 0.4 V")
     arguments = parser.parse_args()
     names = arguments.corner or list(CORNERS)
 
@@ -507,7 +509,12 @@ def main() -> None:
             print(f"{name}: written within {WRITTEN:.0%} of the rails down to {'none' if lowest is None else f'{lowest:.2f} V'}")
         return
 
-    contests = [contest for name in names for contest in run(name, grid())]
+    if arguments.corner_supply:
+        contests = [contest for name in names for contest in run(name, grid(), (bench.point(name).vdd,), folder="corner_supply")]
+        print(write_table([found for name in names
+                           for found in run_writes(name, (bench.point(name).vdd,), folder="corner_supply_write")]))
+    else:
+        contests = [contest for name in names for contest in run(name, grid())]
     print(grid_table(contests))
     print()
     print(contest_table([contest for contest in contests if contest.sizes == CHOSEN]))
