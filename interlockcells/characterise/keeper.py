@@ -16,8 +16,9 @@ RUNS = ROOT / "build" / "keeper"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTH = 0.15  # um, every device
-KEEPER_WIDTH = 0.42  # um, the smallest with a model; also the output inverter, which shares the keeper's strips
-PULL_DOWN_WIDTH = 0.42  # um
+SMALLEST_WIDTH = 0.42  # um, the first model bin of both devices
+KEEPER_WIDTH = SMALLEST_WIDTH  # also the output inverter, which shares the keeper's strips
+PULL_DOWN_WIDTH = SMALLEST_WIDTH
 
 # GRID
 PAIRS = (1, 2, 3, 4)
@@ -47,8 +48,8 @@ class Sizes:
     def __post_init__(self):
         if self.pairs < 1 or self.depth < 1:
             raise KeeperError(f"pairs {self.pairs} and depth {self.depth} must be 1 or more")
-        if self.finger < KEEPER_WIDTH - 1e-9 or abs(round(self.finger / 0.005) * 0.005 - self.finger) > 1e-9:
-            raise KeeperError(f"finger width {self.finger} um is under {KEEPER_WIDTH} um or off the 5 nm grid")
+        if self.finger < SMALLEST_WIDTH - 1e-9 or abs(round(self.finger / 0.005) * 0.005 - self.finger) > 1e-9:
+            raise KeeperError(f"finger width {self.finger} um is under {SMALLEST_WIDTH} um or off the 5 nm grid")
 
     @property
     def tag(self) -> str:
@@ -60,7 +61,7 @@ class Sizes:
         return max(2 * self.pairs + 1, self.depth + 2)
 
 
-CHOSEN = Sizes(pairs=2, finger=0.55, depth=4)
+CHOSEN = Sizes(pairs=2, finger=0.55, depth=4)  # the smallest cell with margin at 0.4 V
 
 
 @dataclass(frozen=True)
@@ -134,7 +135,10 @@ def schematic_devices(text: str) -> dict[str, Device]:
         parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         if len(words) < 6 or "w" not in parameters or parameters.get("l") != f"{LENGTH:g}":
             raise KeeperError(f"{words[0]}: not a device line with w= and l={LENGTH:g}")
-        found[words[0]] = Device(words[0], words[1], words[2], words[3], words[5], float(parameters["w"]))
+        device = Device(words[0], words[1], words[2], words[3], words[5], float(parameters["w"]))
+        if words[4] != device.bulk:
+            raise KeeperError(f"{words[0]}: bulk {words[4]}, not {device.bulk}")
+        found[words[0]] = device
     return found
 
 
