@@ -28,5 +28,10 @@ module c2wk_1 (
 
     assign Y = state;
 
+
+    specify
+        (A => Y) = (0.360, 0.552);
+        (B => Y) = (0.352, 0.550);
+    endspecify
 endmodule
 `endcelldefine

@@ -177,10 +177,10 @@ the input ramp is exact because ngspice steps on every ``pwl`` corner. So the
 step must follow the output's own edge. A linear read of an RC edge is off by
 about (step / edge)^2 / 6 of the edge, so ten steps an edge keep a crossing
 within 0.2%. The rule takes the fastest output edge of the library at each
-load, a 20-80% time of 26 ps at no load and 4 ns a pF more (mutex2_1's
-grant fall at tt, 28.0 ps at 0.5 fF; it was c2p_1's 28.9 ps before the
-mutex, and c2_1's 30 ps before the family was sized), and steps a tenth of
-it. A cell of higher drive has edges that much faster per pF, so its load
+load, a 20-80% time of 25 ps at no load and 4 ns a pF more (mutex2_1's
+grant fall at tt, 28.0 ps at 0.5 fF, and c2p_1's fall, 0.27 ns at 60 fF; it
+was c2p_1's 28.9 ps at no load before the mutex, and c2_1's 30 ps before the
+family was sized), and steps a tenth of it. A cell of higher drive has edges that much faster per pF, so its load
 term is divided by the drive. The input charge needs the ramp itself
 resolved, so the step is also at most a fifth of the ramp, and never below
 0.5 ps. The reference step of the first Liberty was the ramp over 20 (at least
@@ -199,7 +199,7 @@ ramp, at most 30 ps plus 1.5 ns a pF) must break the bounds, and it does. The
 same file checks that no transition in the committed Liberty is faster than
 the edge that the rule assumes, so a faster cell cannot slip under it.
 
-.. list-table:: The rule against the reference step, largest difference over 392 points (``python -m interlockcells.characterise.reference`` on the change that added c2_2)
+.. list-table:: The rule against the reference step, largest difference over 392 points (``make step-reference`` on the change that added c2_2 and c2wk_1, with the 25 ps edge)
    :header-rows: 1
 
    * - Figure
@@ -212,20 +212,21 @@ the edge that the rule assumes, so a faster cell cannot slip under it.
      - 3.2%
    * - transition
      - 0.5% or 0.2 ps
-     - 0.312%
+     - 0.371%
      - 26.1%
    * - energy
      - 1%
-     - 0.55%
+     - 0.58%
      - 8.8%
    * - capacitance
      - 1%
-     - 0.43%
+     - 0.51%
      - 3.4%
 
 mutex2_1 has no arc in the case. Its reference run at the 0.5 ps step of the
 smallest ramp needs more than the 100000 timepoints that bound a transient
-at the largest load, because its grants settle over 62 ns there.
+at the largest load, because its grants settle over 62 ns there. c2wk_1 has
+no arc in the case either; none was tried.
 
 Four times the reference step everywhere, as first tried, kept delays within
 0.22% but left transitions 1.9% off at small loads, where its ceiling was too

@@ -62,7 +62,7 @@ def test_no_liberty_edge_is_faster_than_the_rule_assumes(path):
             loads = [float(value) for value in index.split(",")]
             for row in re.findall(r'"([^"]*)"', values):
                 for load, value in zip(loads, row.split(","), strict=True):
-                    assumed = (deck.FASTEST_EDGE + deck.FASTEST_EDGE_PER_PF * load / deck.drive(name) * 1e-12) * 1e9
+                    assumed = (deck.FASTEST_EDGE + deck.FASTEST_EDGE_PER_PF * load / deck.drive(name)) * 1e9
                     assert float(value) >= assumed, f"{path}: a {value} ns edge of {name} at {load} pF"
 
 

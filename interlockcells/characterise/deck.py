@@ -47,10 +47,11 @@ class StepRule:
 REFERENCE = StepRule(ramp_share=1 / 20, floor=0.5e-12, ceiling=2e-12, ceiling_per_pf=50e-12)
 
 # Delays and slews are read between timepoints, so the step follows the output edge, the
-# fastest of the library at each load: a 20-80% time of 26 ps at no load and 4 ns a pF
-# more (mutex2_1's grant fall at tt, 28.0 ps at 0.5 fF). A linear read of an RC edge is off by
-# about (step / edge)^2 / 6 of the edge, so ten steps an edge keep a crossing within 0.2% of it.
-FASTEST_EDGE = 26e-12  # s
+# fastest of the library at each load: a 20-80% time of 25 ps at no load and 4 ns a pF
+# more (mutex2_1's grant fall at tt, 28.0 ps at 0.5 fF, and c2p_1's 0.27 ns at 60 fF). A
+# linear read of an RC edge is off by about (step / edge)^2 / 6 of the edge, so ten steps an
+# edge keep a crossing within 0.2% of it.
+FASTEST_EDGE = 25e-12  # s
 FASTEST_EDGE_PER_PF = 4e-9  # s
 STEPS_PER_EDGE = 10
 STEPS_PER_RAMP = 5

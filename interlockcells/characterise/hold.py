@@ -11,7 +11,7 @@ from interlockcells.characterise.function import FUNCTIONS, Function, FunctionEr
 
 BENCHES = ROOT / "benches"
 SCHEMATICS = ROOT / "cells"
-CELLS = ("c2_1", "c2p_1", "c2rn_1", "mutex2_1")
+CELLS = ("c2_1", "c2_2", "c2p_1", "c2rn_1", "c2wk_1", "mutex2_1")
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 # TIMING
