@@ -5,10 +5,12 @@ The test block is a three-stage four-phase bundled-data pipeline, four byte
 lanes wide, in structural Verilog (``block/pipeline.v``). It places our cells
 among sky130_fd_sc_hd cells in a dense ORFS block, so that every cell of the
 library is routed, checked by signoff's routed check and simulated as a
-netlist on the day it is drawn. Four of our cells are used: mutex2_1 merges
-two input channels in front of the lanes, c2rn_1 is the stage controller,
-c2_1 sits in the join trees and gives each channel its acknowledge, and
-c2p_1 is the admit and launch gate of every stage.
+netlist on the day it is drawn. All six of our cells are used: mutex2_1
+merges two input channels in front of the lanes, c2rn_1 is the stage
+controller, c2p_1 is the admit and launch gate of every stage, c2_1 sits in
+the join trees and gives each channel its acknowledge, and the acknowledge
+join is a c2_1 and a c2wk_1 under a c2_2, which drives taken across the
+block to the merge.
 
 Design
 ------
@@ -70,11 +72,13 @@ to the next stage cannot rise before a full matched delay has passed.
 
 The lanes take their tokens from the merge below and share one output
 channel. The merged request forks to all four lanes, and taken is the join
-of the four first-stage controller outputs by a tree of three c2_1. ROUT is
+of the four first-stage controller outputs by a tree of a c2_1 (lanes 0 and
+1) and a c2wk_1 (lanes 2 and 3) under a c2_2, whose output reaches both hold
+gates and both acknowledge C-elements of the merge. ROUT is
 the join of the four lanes' output requests by a second tree, and AOUT forks
 to all four last stages. DOUT is chi applied three times to each byte of the
-granted channel's DIN. The netlist contains 454 cells: 12 c2rn_1, 8 c2_1,
-24 c2p_1, one mutex2_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36
+granted channel's DIN. The netlist contains 454 cells: 12 c2rn_1, 6 c2_1,
+one c2_2, one c2wk_1, 24 c2p_1, one mutex2_1, 96 each of dlxtp_1, and2b_1 and xor2_1, 36
 dlygate4sd3_1, 33 a22o_1, 24 inv_1, 12 each of clkinv_2 and buf_2, and two
 each of a21o_1 and buf_4.
 
@@ -180,7 +184,7 @@ are controller and launch outputs and fall with them. The merge needs none
 either. Once taken is 0, both claims are low, so the mutex drops both
 grants, which clears the request to the lanes and both acknowledges. When
 RESET_B rises, each controller sees A = 0 and B = 1, which holds its 0, and
-the pipeline is empty. c2_1, c2p_1 and mutex2_1 have no reset, and every
+the pipeline is empty. c2_1, c2_2, c2wk_1, c2p_1 and mutex2_1 have no reset, and every
 Verilog model starts at x as the cells do, so only this reset gives the
 block a known start.
 
@@ -190,7 +194,7 @@ Flow
 ``make block`` runs ORFS on the sky130hd platform into ``build/block/``, from
 an empty folder each time, because the flow's own rules do not follow our
 GDS and LEF. It reads the LEF and GDS just built from the layout of every
-cell in INTERLOCK_CELLS (c2_1, c2p_1, c2rn_1 and mutex2_1) and the committed Liberty at tt
+cell in INTERLOCK_CELLS (every built cell) and the committed Liberty at tt
 (signoff's rebuilt check holds the committed Liberty to the one just
 characterised). ``block/config.mk`` sets:
 
@@ -430,8 +434,8 @@ not pass through every expected pin.
 Results
 -------
 
-Figures from ``make block-check CORES=4`` and ``signoff run`` on the change
-that added mutex2_1 and the merge.
+Figures from ``make block-check CORES=4`` and ``signoff run`` on 8ddd14d,
+with c2_2 and c2wk_1 in the acknowledge join.
 
 .. list-table::
    :header-rows: 1
@@ -439,19 +443,19 @@ that added mutex2_1 and the merge.
    * - Figure
      - Value
    * - cells in the netlist
-     - 454: 12 c2rn_1, 8 c2_1, 24 c2p_1, one mutex2_1, 96 each of dlxtp_1,
-       and2b_1 and xor2_1, 36 dlygate4sd3_1, 33 a22o_1, 24 inv_1, 12 each of
+     - 454: 12 c2rn_1, 6 c2_1, one c2_2, one c2wk_1, 24 c2p_1, one mutex2_1,
+       96 each of dlxtp_1, and2b_1 and xor2_1, 36 dlygate4sd3_1, 33 a22o_1, 24 inv_1, 12 each of
        clkinv_2 and buf_2, and two each of a21o_1 and buf_4
    * - instances after routing
-     - 1007 (with 77 taps and 476 fill cells)
+     - 1025 (with 77 taps and 494 fill cells)
    * - core area
      - 6313.6 um2, 73% used
    * - ORFS wall time
-     - 58 s on 4 cores
+     - 65 s on 4 cores
    * - detailed route
      - 0 violations
    * - signoff routed check
-     - Magic and KLayout DRC clean, LVS 4758 devices match
+     - Magic and KLayout DRC clean, LVS 4766 devices match
    * - Icarus token runs
      - 64 tokens (32 on each channel) pass, functional and with the SDF at
        tt, with an immediate and a stalled consumer; with RESET_B held high
@@ -467,8 +471,14 @@ instance of a cell:
      - Instances
      - Pins and access points
    * - c2_1
-     - 8
+     - 6
      - A 5, B 3, Y 6
+   * - c2_2
+     - 1
+     - A 5, B 3, Y 8
+   * - c2wk_1
+     - 1
+     - A 3, B 3, Y 6
    * - c2p_1
      - 24
      - A 5, B 3, Y 6
@@ -479,7 +489,7 @@ instance of a cell:
      - 1
      - R1 3, R2 3, G1 5, G2 5
 
-The least bundled-data margin is 0.55 ns at tt and 0.77 ns at ss, both on
+The least bundled-data margin is 0.56 ns at tt and 0.79 ns at ss, both on
 lane 0's link from channel B's grant into stage 1, where the steered data
 and the merged request start together at the grant. The request path of an
 inner link is about 2.5 ns at tt, against a data path of about 0.7 ns.

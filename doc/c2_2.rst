@@ -147,6 +147,9 @@ Sign-off
 
 signoff's drc, lvs, pex, lef, original and abutment checks pass for c2_2
 beside the other cells and the kit's cells, and logic, liberty and arcs
-pass at tt and ss on the Liberty of the run above. The height row stays
-pending with the same 'tool:' reason as c2_1's, and ``tests/test_c2_family.py``
-checks the outline at 5.44 um. The hold bench of c2_2 is not written yet.
+pass at tt and ss on the Liberty of the run above. On 8ddd14d the whole
+``signoff run signoff/interlockcells.toml`` passed every drawn, logic,
+liberty, arcs and rebuilt item of c2_2 at tt and ss and its hold row (1.02%
+at tt and 0.318% at ss, 0.4 V), with c2_2 at the root of the routed block's
+acknowledge join. The height row stays pending with the same 'tool:' reason
+as c2_1's, and ``tests/test_c2_family.py`` checks the outline at 5.44 um.

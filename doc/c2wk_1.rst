@@ -268,9 +268,17 @@ On a configuration of its own in ``build/`` (the project's, without rebuilt
 views, benches, the routed block and faults), ``signoff run --only
 drc,lvs,abutment,lef,original,pex`` passed for c2wk_1 together with c2_1,
 c2p_1, c2rn_1 and mutex2_1, abutment in rows with the kit's nand2_1,
-dfxtp_1 and fill_1 and with the other cells included. Liberty, arcs, logic,
-rebuilt and the hold row follow once the Liberty, the Verilog ``specify``
-and the hold bench are built again with c2wk_1 in them.
+dfxtp_1 and fill_1 and with the other cells included. On 8ddd14d the
+whole ``signoff run signoff/interlockcells.toml`` passed every drawn,
+logic, liberty, arcs and rebuilt item of c2wk_1 at tt and ss, its hold row
+(0.762% at tt and 0.510% at ss, 0.4 V) and both keeper faults, with c2wk_1
+in the routed block's acknowledge join. The height row stays pending with
+the same 'tool:' reason as c2_1's.
+
+From the committed Liberty at the middle of the grid (0.122 ns slew,
+8.8 fF), A to Y takes 0.360 ns rising and 0.552 ns falling at tt, and 0.573
+and 0.687 ns at ss, against c2_1's 0.188 and 0.229 ns at tt: the writing
+stacks fight the keeper, and the output inverter is 0.42 / 0.42 um.
 
 Faults
 ------

@@ -105,7 +105,9 @@ Results
 -------
 
 Every figure below is from ``signoff sim signoff/interlockcells.toml
-hold_<cell> --corner <corner>`` on commit 2af143f, at 0.4 V and gmin 1e-15 S.
+hold_<cell> --corner <corner>`` on commit 2af143f, at 0.4 V and gmin 1e-15 S,
+except c2_2's and c2wk_1's, which are from the spec check of ``signoff run
+signoff/interlockcells.toml`` on 8ddd14d.
 signoff takes 2.3 to 3.5 s a run, and the project's runner
 (``python -m interlockcells.characterise.bench hold_<cell> --corner <corner>
 --vdd 0.4``), which loads the whole model library, 7.6 to 12.2 s.
@@ -167,6 +169,102 @@ signoff takes 2.3 to 3.5 s a run, and the project's runner
      - A = 1, B = 0
      - 0.309
      - 0.309
+   * - c2_2
+     - tt
+     - Y = 0
+     - A = 0, B = 1
+     - 1.018
+     - 1.018
+   * - c2_2
+     - tt
+     - Y = 0
+     - A = 1, B = 0
+     - 0.987
+     - 0.987
+   * - c2_2
+     - tt
+     - Y = 1
+     - A = 0, B = 1
+     - 0.230
+     - 0.230
+   * - c2_2
+     - tt
+     - Y = 1
+     - A = 1, B = 0
+     - 0.240
+     - 0.240
+   * - c2_2
+     - ss
+     - Y = 0
+     - A = 0, B = 1
+     - 0.316
+     - 0.316
+   * - c2_2
+     - ss
+     - Y = 0
+     - A = 1, B = 0
+     - 0.318
+     - 0.318
+   * - c2_2
+     - ss
+     - Y = 1
+     - A = 0, B = 1
+     - 0.310
+     - 0.310
+   * - c2_2
+     - ss
+     - Y = 1
+     - A = 1, B = 0
+     - 0.315
+     - 0.315
+   * - c2wk_1
+     - tt
+     - Y = 0
+     - A = 0, B = 1
+     - 0.292
+     - 0.292
+   * - c2wk_1
+     - tt
+     - Y = 0
+     - A = 1, B = 0
+     - 0.762
+     - 0.762
+   * - c2wk_1
+     - tt
+     - Y = 1
+     - A = 0, B = 1
+     - 0.305
+     - 0.305
+   * - c2wk_1
+     - tt
+     - Y = 1
+     - A = 1, B = 0
+     - 0.025
+     - 0.025
+   * - c2wk_1
+     - ss
+     - Y = 0
+     - A = 0, B = 1
+     - 0.181
+     - 0.181
+   * - c2wk_1
+     - ss
+     - Y = 0
+     - A = 1, B = 0
+     - 0.473
+     - 0.473
+   * - c2wk_1
+     - ss
+     - Y = 1
+     - A = 0, B = 1
+     - 0.510
+     - 0.510
+   * - c2wk_1
+     - ss
+     - Y = 1
+     - A = 1, B = 0
+     - 0.220
+     - 0.220
    * - c2p_1
      - tt
      - Y = 0
@@ -264,7 +362,7 @@ signoff takes 2.3 to 3.5 s a run, and the project's runner
      - 0.191
      - 0.191
 
-Every row is met at a tenth of its bound or less. In every copy the largest
+Every row is met at a ninth of its bound or less. In every copy the largest
 drift falls within the first millisecond of the window, so the 1 ms and
 50 ms figures are equal. It is on the storage node in every copy but one
 (c2rn_1 at tt, Y = 1 at A B = 10, where Y moves 0.0019%).
