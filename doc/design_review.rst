@@ -32,8 +32,11 @@ Findings
        parallel fingers. If no sizing fits in 29 sites, the hold row and the
        keeper fault stay pending with the measured contest, and the datasheet
        gives the lowest supply at which c2wk_1 can be written.
-     - Pending. The contest bench comes with c2wk_1, and the hold with
-       ``interlockcells:spec:hold_c2wk_1``.
+     - ``python -m interlockcells.characterise.keeper`` runs the contest. Two
+       series pairs of 0.55 um pull-up fingers against a keeper of four
+       0.42 um devices in series on each side give 2.93 times the keeper's
+       current at tt and 4.07 at ss in the worst write, in 6 sites (c2wk_1
+       design note); its hold row passes at 0.4 V.
    * - 2
      - nfet_01v8 has no model below W = 0.42 um, so W = 0.36 um stops ngspice
        at every L. A pfet_01v8_hvt of W = 0.42 um with L of 7 um or more stops
@@ -63,8 +66,10 @@ Findings
      - Every storage node (``x``, and ``o1`` and ``o2`` of mutex2_1) carries
        its li1 label, and the hold benches probe it beside the outputs
        (retention note). The dynamic C-element in ``tests/cases/dynamic_c2``
-       drifts 12 to 88% at 50 ms on ``x``. Pending:
-       ``library:fault:c2wk_1_keeper_hold``.
+       drifts 12 to 88% at 50 ms on ``x``, and c2wk_1 with its keeper's
+       contact cut in the generator and the CDL drifts 37.9% at tt and
+       99.96% at ss, so the ``c2wk_1_keeper_hold`` fault fails its hold
+       row.
    * - 4
      - A race bench in fixed offset steps never comes within the 1 fs of the
        mutex's balance point where a bypassed filter shows its overlap. A cut
@@ -271,8 +276,8 @@ benches, which the retention note describes.
        the same way a mutex2_1 grant waited out at R2 = 0 is driven by the
        input and is not held.
      - ``benches/hold_<cell>.sp`` holds every pair of state and vector that
-       the statetable holds (retention note). Open for c2_2, c2wk_1 and
-       lctl_1 with those cells (``library:review:hold_vectors``).
+       the statetable holds (retention note). Open for lctl_1
+       (``library:review:hold_vectors``).
    * - 2
      - A 1 ms hold is too short for leakage to reveal a missing keeper.
      - The leak moves a storage node by far less than the 10% limit in 1 ms
@@ -282,8 +287,8 @@ benches, which the retention note describes.
        1 ms for that case at the lower gmin (gmin at 0.4 V), which agrees.
        The keeper contact fault of c2wk_1 has the same weakness.
      - The hold lasts 50 ms, and the dynamic C-element drifts 12 to 88% by
-       then but under 8% in 1 ms (retention note). The keeper fault comes with
-       c2wk_1 (``library:fault:c2wk_1_keeper_hold``).
+       then but under 8% in 1 ms (retention note). The keeper fault of c2wk_1
+       drifts 37.9 to 99.96% in the 50 ms hold and is caught.
 
 The arithmetic for case 2 uses the off current of an nfet of W = 0.42 um at
 0.4 V from the design review (gmin at 0.4 V), which is about 0.016 pA at tt
