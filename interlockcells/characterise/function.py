@@ -239,4 +239,33 @@ MUTEX = Function(
     storage=(("o1", "G1", True), ("o2", "G2", True)),
 )
 
-FUNCTIONS = {function.cell: function for function in (C2, C2_2, C2WK, C2P, C2RN, MUTEX)}
+# AIN follows RIN while ROUT is low and ROUT follows AIN while AOUT is low. RIN rising
+# from the empty state with AOUT low takes two rows to rest (AIN, then ROUT). LT is
+# not stored: it is !(AIN | ROUT).
+LCTL = Function(
+    cell="lctl_1",
+    inputs=("RIN", "AOUT", "RESET_B"),
+    outputs=("AIN", "ROUT"),
+    rows=(
+        ("--L", "--", "LL"),
+        ("LLH", "LL", "NN"),
+        ("LLH", "LH", "LN"),
+        ("LLH", "HL", "NH"),
+        ("LLH", "HH", "LH"),
+        ("LHH", "LL", "NL"),
+        ("LHH", "LH", "LL"),
+        ("LHH", "HL", "NN"),
+        ("LHH", "HH", "LN"),
+        ("HLH", "LL", "HN"),
+        ("HLH", "LH", "NN"),
+        ("HLH", "HL", "HH"),
+        ("HLH", "HH", "NH"),
+        ("HHH", "LL", "HL"),
+        ("HHH", "LH", "NL"),
+        ("HHH", "HL", "HN"),
+        ("HHH", "HH", "NN"),
+    ),
+    storage=(("xa", "AIN", True), ("xb", "ROUT", True)),
+)
+
+FUNCTIONS = {function.cell: function for function in (C2, C2_2, C2WK, C2P, C2RN, MUTEX, LCTL)}

@@ -61,13 +61,13 @@ def settle(state: State) -> tuple[State, list[str]]:
     for _ in range(len(CONTROLLER) + 1):
         for name, enabled, change in CONTROLLER:
             if enabled(state):
-                if change.get("ain") == 1 or change.get("rout") == 1:
-                    if state.lt:
-                        fired.append("LT-")
+                closed = not state.lt
                 state = replace(state, **change)
-                if state.lt and name in ("AIN-", "ROUT-"):
-                    fired.append("LT+")
+                if not closed and not state.lt:
+                    fired.append("LT-")
                 fired.append(name)
+                if closed and state.lt:
+                    fired.append("LT+")
                 break
         else:
             return state, fired
