@@ -278,15 +278,18 @@ Results
 -------
 
 ``python -m interlockcells.characterise.lctl`` (and ``tests/test_lctl.py``)
-drives the schematic from reset through 16 input moves, with 5 fF on each
+drives the schematic from reset through 26 input moves, with 5 fF on each
 output, gmin from the project's ``[spice]`` options, and a bounded step
 count. The moves are two plain cycles, a cycle in which AOUT rises before RIN
-falls, and the decoupled orders in which RIN falls and rises again while
-ROUT is still high. At the end of every phase each output must be within
+falls, the decoupled orders in which RIN falls and rises again while ROUT is
+still high, and two resets of a full stage, one with RIN high and one with
+RIN and AOUT high. At the end of every phase each output must be within
 10% of its rail from the graph, and within the phase each output must cross
 mid-supply exactly as often as the graph says it switches. Every step
 passed at tt 25 C, 1.8 V (phase 5 ns, 50 ps edges) and at 0.4 V (phase
-1 ms, 5 ns edges). The 0.4 V times are read on a 2.5 us step.
+1 ms, 5 ns edges), which the pytest runs. A run of the same module at ss
+100 C, 1.6 V and 0.4 V also passed every step. The 0.4 V times are read on
+a 2.5 us step.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +322,29 @@ passed at tt 25 C, 1.8 V (phase 5 ns, 50 ps edges) and at 0.4 V (phase
      - ROUT rises
      - 0.32
      - 51
+   * - AOUT falls, AIN high and RIN low
+     - ROUT rises, AIN falls
+     - 0.32, 0.46
+     - 48, 43
+   * - RESET_B falls, stage full
+     - AIN falls, ROUT falls, LT rises
+     - 0.18, 0.21 to 0.23, 0.42 to 0.43
+     - 13, 16, 58
+   * - RESET_B rises with RIN high, AOUT low
+     - LT falls, AIN rises, ROUT rises
+     - 0.29, 0.44, 0.51
+     - 31, 58, 68
+
+At ss 100 C the slowest edge was AIN rising behind the LT pulse: 1.56 ns at
+1.6 V and 18 us at 0.4 V.
+
+Note that at 0.4 V AIN can fall at its pin before ROUT rises at its pin
+(43 against 48 us in the table), because AIN falls through one nfet of its
+NOR and ROUT rises through two hvt pfets in series. Inside the cell the
+order holds: ``xa`` is cleared only through ``xb``, which falls first. A
+sender that sees AIN fall and requests again finds LT low (``b`` is high),
+so the new request waits as in the graph and the word in the latch is
+safe.
 
 An earlier form of the schematic set ``xa`` through ``xb``, as it clears
 it. In the waiting-request case the input C-element then rose as fast as LT

@@ -217,3 +217,13 @@ def test_short_or_garbled_trace_fails(tmp_path):
         lctl.read_trace(path)
     with pytest.raises(ControllerError, match="no trace"):
         lctl.read_trace(tmp_path / "missing.txt")
+
+
+def test_reset_empties_a_full_stage_whatever_the_inputs():
+    for moves in (("RIN+",), ("RIN+", "AOUT+"), ("RIN+", "RIN-"), ("RIN+", "RIN-", "RIN+")):
+        state = State()
+        for move in moves:
+            state, _ = lctl.apply(state, move)
+        emptied, _ = lctl.apply(state, "RESET_B-")
+        assert (emptied.ain, emptied.rout, emptied.lt) == (0, 0, 1), moves
+        assert lctl.enabled_moves(emptied) == []

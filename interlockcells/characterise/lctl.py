@@ -28,6 +28,7 @@ class State:
     aout: int = 0
     ain: int = 0
     rout: int = 0
+    reset_b: int = 1
 
     @property
     def lt(self) -> int:
@@ -38,21 +39,26 @@ class State:
 
 
 CONTROLLER = (
-    ("AIN+", lambda state: state.rin and not state.rout and not state.ain, {"ain": 1}),
-    ("ROUT+", lambda state: state.ain and not state.aout and not state.rout, {"rout": 1}),
-    ("AIN-", lambda state: not state.rin and state.rout and state.ain, {"ain": 0}),
-    ("ROUT-", lambda state: not state.ain and state.aout and state.rout, {"rout": 0}),
+    ("AIN+", lambda state: state.reset_b and state.rin and not state.rout and not state.ain, {"ain": 1}),
+    ("ROUT+", lambda state: state.reset_b and state.ain and not state.aout and not state.rout, {"rout": 1}),
+    ("AIN-", lambda state: state.ain and (not state.reset_b or (not state.rin and state.rout)), {"ain": 0}),
+    ("ROUT-", lambda state: state.rout and (not state.reset_b or (not state.ain and state.aout)), {"rout": 0}),
 )
 
 # ENVIRONMENT
-# A four-phase sender on RIN and receiver on AOUT.
+# A four-phase sender on RIN and receiver on AOUT, and a reset that may come in any state.
 ENVIRONMENT = (
-    ("RIN+", lambda state: not state.rin and not state.ain, {"rin": 1}),
-    ("RIN-", lambda state: state.rin and state.ain, {"rin": 0}),
-    ("AOUT+", lambda state: not state.aout and state.rout, {"aout": 1}),
-    ("AOUT-", lambda state: state.aout and not state.rout, {"aout": 0}),
+    ("RIN+", lambda state: state.reset_b and not state.rin and not state.ain, {"rin": 1}),
+    ("RIN-", lambda state: state.reset_b and state.rin and state.ain, {"rin": 0}),
+    ("AOUT+", lambda state: state.reset_b and not state.aout and state.rout, {"aout": 1}),
+    ("AOUT-", lambda state: state.reset_b and state.aout and not state.rout, {"aout": 0}),
 )
-MOVES = {name: (enabled, change) for name, enabled, change in ENVIRONMENT}
+RESETS = (
+    ("RESET_B-", lambda state: state.reset_b, {"reset_b": 0}),
+    ("RESET_B+", lambda state: not state.reset_b, {"reset_b": 1}),
+)
+MOVES = {name: (enabled, change) for name, enabled, change in ENVIRONMENT + RESETS}
+HANDSHAKES = tuple(name for name, _, _ in ENVIRONMENT)
 
 
 def settle(state: State) -> tuple[State, list[str]]:
@@ -75,7 +81,8 @@ def settle(state: State) -> tuple[State, list[str]]:
 
 
 def enabled_moves(state: State) -> list[str]:
-    return [name for name, (enabled, _) in MOVES.items() if enabled(state)]
+    """Handshake moves that the protocol allows; the walk leaves resets out."""
+    return [name for name in HANDSHAKES if MOVES[name][0](state)]
 
 
 def apply(state: State, move: str) -> tuple[State, list[str]]:
@@ -99,11 +106,13 @@ def walk(depth: int) -> list[tuple[str, ...]]:
 
 # The schematic check: two plain cycles, then the decoupled orders. The input side
 # returns to zero and requests again while the output side still holds the last
-# token, and the receiver acknowledges before the sender withdraws.
+# token, and the receiver acknowledges before the sender withdraws. Last, the full
+# stage is reset with the request held high, and again with the acknowledge high.
 SEQUENCE = (
     "RIN+", "RIN-", "AOUT+", "AOUT-",
     "RIN+", "AOUT+", "RIN-", "AOUT-",
     "RIN+", "RIN-", "RIN+", "AOUT+", "AOUT-", "RIN-", "AOUT+", "AOUT-",
+    "RIN+", "RESET_B-", "RESET_B+", "AOUT+", "RESET_B-", "RESET_B+", "RIN-", "AOUT-", "AOUT+", "AOUT-",
 )
 
 
@@ -143,7 +152,7 @@ def waveforms(sequence: tuple[str, ...], timing: Timing) -> tuple[dict[str, list
         state, _ = apply(state, move)
         states.append(state)
         at = timing.reset + (index + 1) * timing.phase
-        changes["RIN" if move.startswith("RIN") else "AOUT"].append((at, int(move.endswith("+"))))
+        changes[move.rstrip("+-")].append((at, int(move.endswith("+"))))
     return changes, states
 
 
@@ -326,12 +335,12 @@ def table(check: Check) -> str:
     unit, scale = ("ns", 1e9) if check.supply > 1.0 else ("us", 1e6)
     rows = [f"{check.label}: reset AIN {check.reset['AIN']:.3f} V, ROUT {check.reset['ROUT']:.3f} V, "
             f"LT {check.reset['LT']:.3f} V",
-            f"step  move    AIN ROUT LT   AIN V  ROUT V  LT V   crossings ({unit}){' ' * 14}verdict"]
+            f"step  move       AIN ROUT LT   AIN V  ROUT V  LT V   crossings ({unit}){' ' * 14}verdict"]
     for step in check.steps:
         delays = " ".join(f"{name}={'/'.join(f'{value * scale:.3g}' for value in values)}"
                           for name, values in step.delays.items()) or "-"
         verdict = "; ".join(step.fails(check.supply)) or "pass"
-        rows.append(f"{step.index:>4}  {step.move:<6}{step.expected['AIN']:>4}{step.expected['ROUT']:>5}"
+        rows.append(f"{step.index:>4}  {step.move:<9}{step.expected['AIN']:>4}{step.expected['ROUT']:>5}"
                     f"{step.expected['LT']:>3}{step.levels['AIN']:>8.3f}{step.levels['ROUT']:>8.3f}"
                     f"{step.levels['LT']:>6.3f}   {delays:<32}{verdict}")
     return "\n".join(rows)
