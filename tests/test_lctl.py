@@ -227,3 +227,54 @@ def test_reset_empties_a_full_stage_whatever_the_inputs():
         emptied, _ = lctl.apply(state, "RESET_B-")
         assert (emptied.ain, emptied.rout, emptied.lt) == (0, 0, 1), moves
         assert lctl.enabled_moves(emptied) == []
+
+
+# UNKNOWN INPUTS
+
+BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg RIN, AOUT, RESET_B;
+    wire AIN, ROUT, LT;
+    wire [1:0] tied = 2'b10;
+
+    lctl_1 dut (.AIN(AIN), .AOUT(AOUT), .LT(LT), .RESET_B(RESET_B), .RIN(RIN), .ROUT(ROUT),
+                .VPWR(tied[1]), .VGND(tied[0]), .VPB(tied[1]), .VNB(tied[0]));
+
+    initial begin
+{steps}
+    end
+endmodule
+"""
+
+
+def levels(tmp_path: pathlib.Path, inputs: list[str]) -> list[str]:
+    """AIN, ROUT and LT 10 ns after each vector of RESET_B, RIN and AOUT."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not on PATH"
+    steps = []
+    for vector in inputs:
+        steps.append(f"        RESET_B = 1'b{vector[0]}; RIN = 1'b{vector[1]}; AOUT = 1'b{vector[2]};")
+        steps.append('        #10 $display("OUT=%b%b%b", AIN, ROUT, LT);')
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH.format(steps="\n".join(steps)))
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(compiled), str(bench), str(MODEL)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    return [line.removeprefix("OUT=") for line in run.stdout.split() if line.startswith("OUT=")]
+
+
+@pytest.mark.parametrize("path, vector, expected", [
+    (["000", "100"], "10x", "001"),  # empty: an unknown AOUT changes nothing
+    (["000", "100"], "1x0", "xxx"),  # empty: an unknown RIN may start a handshake
+    (["000", "100", "110"], "1x0", "x10"),  # full: RIN decides AIN, ROUT holds either way
+    (["000", "100", "110"], "11x", "110"),  # full with AIN high: an unknown AOUT changes nothing
+    (["000", "100", "110", "111"], "1x1", "xxx"),  # AOUT high: RIN falling would clear AIN, then ROUT
+    (["000", "100", "110"], "x10", "xxx"),  # full: an unknown reset leaves every output open
+    (["000", "100"], "x00", "001"),  # empty: an unknown reset changes nothing
+])
+def test_unknown_input(tmp_path, path, vector, expected):
+    assert levels(tmp_path, path + [vector])[-1] == expected
+
+
+def test_reset_clears_power_up_x_whatever_the_inputs(tmp_path):
+    assert levels(tmp_path, ["110", "011", "001"]) == ["xxx", "001", "001"]
