@@ -42,7 +42,7 @@ module c2rn_1 (
         (A => Y) = (0.276, 0.370);
         (B => Y) = (0.276, 0.374);
         (RESET_B => Y) = (0.299, 0.288);
-        $width(negedge RESET_B, 0.273);
+        $width(negedge RESET_B, 0.650);
     endspecify
 endmodule
 `endcelldefine

@@ -349,8 +349,10 @@ from the committed Liberty files of this change:
      - 0.465 / 0.416
      -
 
-RESET_B's minimum pulse width, from the same Liberty, at the grid's
-smallest load (see the characterisation note):
+RESET_B's minimum pulse width is taken with Y at its max_capacitance
+(155.6 fF, see the characterisation note). The figures below are from
+``make lib`` and ``signoff sim`` on the change that moved the width to that
+load:
 
 .. list-table::
    :header-rows: 1
@@ -364,29 +366,42 @@ smallest load (see the characterisation note):
      - 0.651
      - 1.5
    * - tt 1.8 V 25 C (ns)
-     - 0.167
-     - 0.177
-     - 0.205
-     - 0.273
-     - 0.425
-     - 0.675
-     - 1.085
+     - 0.626
+     - 0.626
+     - 0.633
+     - 0.650
+     - 0.713
+     - 0.908
+     - 1.368
    * - ss 1.6 V 100 C (ns)
-     - 0.256
-     - 0.267
-     - 0.294
-     - 0.363
-     - 0.533
-     - 0.865
-     - 1.406
+     - 0.884
+     - 0.884
+     - 0.889
+     - 0.899
+     - 0.948
+     - 1.133
+     - 1.716
 
-Each is 1.1 times the shortest pulse that reset the cell in a bisection, and
-A = 1, B = 0 was the slower start state at every slew. The width grows with
-the load on Y, because the reset must bring Y low enough that the feedback
-holds ``x`` high once XNR conducts again. At 155.6 fF and a 10 ps slew the
-bisection gave 0.569 ns at tt and 0.804 ns at ss. Liberty's pulse width has
-no load axis, so a reset pulse into a heavily loaded c2rn_1 must be longer
-than the table says. The routed block holds RESET_B low for far longer.
+Each is 1.1 times the shortest pulse that reset the cell in a bisection.
+A = 1, B = 0 was the slower start state at every slew but 1.5 ns, where
+A = 0, B = 1 was. The width grows with the load on Y, because the reset must
+bring Y low enough that the feedback holds ``x`` high once XNR conducts
+again. Liberty's pulse width has no load axis, so the table is set by the
+largest load, and a lightly loaded cell resets well short of it: at 0.5 fF
+and a 10 ps slew the bisection gave 0.152 ns at tt and 0.233 ns at ss. The
+Verilog model's ``$width`` is 0.650 ns. The routed block holds RESET_B low
+for far longer.
+
+The spec row ``c2rn_1_reset_pulse`` (``python -m
+interlockcells.characterise.pulsecheck``) applies the committed table's width
+at every slew, from both start states, with Y at every grid load up to
+max_capacitance, and reads Y 10 ns later. With the table above Y ends within
+1.6e-6% of the supply of 0 V in all 98 cases at each corner. With the
+earlier table, taken at 0.5 fF (0.167 ns at tt and 0.256 ns at ss at 10 ps),
+Y stayed high at some slews from 8.8 fF and at every slew from 59.8 fF. The
+arcs check of signoff simulates the width at the smallest load, where the
+cell still resets 30% short of the table, so its pulse comparison is listed
+under ``[models] differs`` in ``signoff/interlockcells.toml``.
 
 The reset is level-sensitive and the cell has no clock, so signoff's arcs
 check asks for no recovery or removal, and none is given. Note that when
@@ -403,6 +418,8 @@ other cells and sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1 and
 sky130_fd_sc_hd__fill_1, above and below included), lvs, pex, lef,
 original, logic, liberty, arcs and rebuilt for c2rn_1 at tt and ss, and
 routed, where c2rn_1 is each stage's controller (see the routed block
-note). The height row reads 5.92 um off the drawn bounding box, as for
+note). The arcs check does not compare the pulse width, which is listed
+under ``[models] differs`` as above, and the spec row
+``c2rn_1_reset_pulse`` stands in for it. The height row reads 5.92 um off the drawn bounding box, as for
 c2_1, and stays on the pending list with a reason that starts with 'tool:'.
-The hold row comes with the hold benches and stays pending until then.
+Its hold row passes at tt and ss (see the retention note).

@@ -250,14 +250,21 @@ other input cannot then set both states, so it has none either.
 
 The pulse runs between the 50% crossings of straight ramps of the grid's
 slew. A pulse shorter than its ramp turns back at its middle. It loads the
-output with the grid's smallest load, which is where signoff's arcs check
-simulates it. The output is read 10 ns after the pulse, and a reset counts
-when it is nearer the forced rail. For each slew and start state a
+output with the grid's largest load, the output's max_capacitance, because
+the width grows with the load and Liberty's pulse width has no load axis.
+The output is read 10 ns after the pulse, and a reset counts when it is
+nearer the forced rail. For each slew and start state a
 bisection from 0.02 ns (which must not reset) to 5 ns (which must) runs to
 a bracket ratio of 1.01. The Liberty takes 1.1 times the working end of the
 bracket, worst over the start states, as a ``min_pulse_width`` timing group
-on the pin with a ``fall_constraint`` table over the pin's slew. signoff
-passes a value that resets at 1.05 times it and does not at 0.7 times it.
+on the pin with a ``fall_constraint`` table over the pin's slew. signoff's
+arcs check simulates the width at the smallest load, where the cell resets
+well short of the table, so its pulse comparison is listed under
+``[models] differs``. The spec row ``c2rn_1_reset_pulse``
+(``interlockcells/characterise/pulsecheck.py``) applies the committed
+table's width at every slew, from every start state, at every grid load up
+to max_capacitance, and fails when the output ends more than 10% of the
+supply from the forced level.
 
 The bisection runs in Python and sends each trial to one ngspice process a
 cell and corner in pipe mode (``ngspice -p``), which loads the models once.
@@ -268,18 +275,15 @@ an unparsed result, an error line, a time-out of 120 s and a missing case
 fail the run. Each trial goes to ``build/characterise/<cell>_<corner>_pulse/
 trials.txt`` and each bracket to ``build/characterise/pulse_width.txt``. The
 pulse jobs run on the same pool as the shares and go in first, because each
-is one process that cannot be split. On the change that added c2rn_1 the two
-pulse processes ran 384 trials in 249 s of ngspice CPU, 0.65 s a trial with
-model loading, against 0.21 s a grid point, because every trial watches
-10 ns past its pulse at the step of the smallest load. Over all transients
-of that ``make lib`` the cost was 0.28 s of ngspice CPU each, within the
-plan's 0.3 s.
+is one process that cannot be split. On the change that moved the width
+to the largest load the two pulse processes ran 384 trials in 141 s of
+ngspice CPU, 0.37 s a trial with model loading, and the longer took 72 s of
+wall time (``make lib`` on 8 CPUs, 172 s in all).
 
 The width grows with the output load, because Y is both the output and the
-feedback, and Liberty's pulse width has no load axis. At 155.6 fF and a
-10 ps slew c2rn_1 needs 0.569 ns at tt and 0.804 ns at ss, against 0.152 and
-0.233 ns at 0.5 fF (the bisection's working ends on the change that sized
-the family). The Verilog model's ``$width`` takes the table at the
+feedback. On the same ``make lib`` c2rn_1's working ends at a 10 ps slew
+were 0.569 ns at tt and 0.804 ns at ss at 155.6 fF, against 0.152 and
+0.233 ns at 0.5 fF. The Verilog model's ``$width`` takes the table at the
 specify grid point's slew (0.122 ns).
 
 Budgets

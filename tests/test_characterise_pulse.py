@@ -168,13 +168,19 @@ def test_pulse_width_of_a_pin_that_is_no_input_fails():
 
 # ONE REAL RUN
 
+def test_liberty_points_at_the_largest_load():
+    assert [point.load for point in pulse.liberty_points("c2rn_1")] == [deck.LOADS[-1]] * 7
+    assert [point.slew for point in pulse.liberty_points("c2rn_1")] == list(deck.SLEWS)
+    assert pulse.load_point("c2rn_1") == Point(deck.SLEWS[0], deck.LOADS[0])
+
+
 def test_reset_width_at_the_fastest_slew(tmp_path):
     assert NETLIST.is_file(), f"extracted netlist missing: {NETLIST} (make extract)"
-    job = pulse.job(C2RN, corners.corner("tt"), NETLIST, corners.spice_options(), [Point(0.01, deck.LOADS[0])])
+    job = pulse.job(C2RN, corners.corner("tt"), NETLIST, corners.spice_options(), [Point(0.01, deck.LOADS[-1])])
     result = pulse.run(job, tmp_path / "run")
     assert set(result.brackets) == set(job.cases())
     for bracket in result.brackets.values():
-        assert 0.1 < bracket.holds < bracket.resets < 0.3
+        assert 0.3 < bracket.holds < bracket.resets < 0.8
         assert bracket.resets / bracket.holds <= pulse.RATIO
 
     # The same run as the committed Liberty's first entry
@@ -188,4 +194,4 @@ def test_reset_width_at_the_fastest_slew(tmp_path):
     assert result.cpu > 0
     assert len((tmp_path / "run" / "trials.txt").read_text().splitlines()) == result.trials + 1
     (line,) = pulse.report(job, result)
-    assert line.startswith("c2rn_1 tt_025C_1v80 RESET_B 0.01 0.0005 ")
+    assert line.startswith("c2rn_1 tt_025C_1v80 RESET_B 0.01 0.15565 ")

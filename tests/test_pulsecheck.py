@@ -120,6 +120,16 @@ def header(tmp_path, name):
     return corner, path
 
 
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_liberty_width_resets_at_max_capacitance(tmp_path, name):
+    assert NETLIST.is_file(), f"extracted netlist missing: {NETLIST} (make extract)"
+    corner, path = header(tmp_path, name)
+    cases = pulsecheck.run(C2RN, corner.vdd, LIBERTY[name], path, NETLIST, tmp_path / "run", slews=[0], load_count=1)
+    assert len(cases) == 2
+    assert [case.point.load for case in cases] == pytest.approx([deck.LOADS[-1]] * 2)
+    assert pulsecheck.worst(cases, corner.vdd).off(corner.vdd) < 10
+
+
 # Deliberate test bug: the RESET_B widths of the smallest load, which the Liberty carried
 # until the widths were taken at the largest load. A pulse this short leaves a loaded c2rn_1 set.
 SMALLEST_LOAD_WIDTHS = {
@@ -138,3 +148,19 @@ def test_smallest_load_width_leaves_a_loaded_cell_set(tmp_path, name):
     corner, path = header(tmp_path, name)
     cases = pulsecheck.run(C2RN, corner.vdd, liberty, path, NETLIST, tmp_path / "run", slews=[0], load_count=1)
     assert pulsecheck.worst(cases, corner.vdd).off(corner.vdd) > 90
+
+
+# A table twice too long would pass the row above, so 30% short of it must leave Y set
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_width_thirty_percent_short_leaves_a_loaded_cell_set(tmp_path, name):
+    assert NETLIST.is_file(), f"extracted netlist missing: {NETLIST} (make extract)"
+    table = pulsecheck.read_table(LIBERTY[name], C2RN, RESET)
+    short = ", ".join(f"{0.7 * width:.6g}" for width in table.widths)
+    text, made = WIDTHS.subn(rf"\g<1>{short}\g<3>", LIBERTY[name].read_text())
+    assert made == 1
+    liberty = tmp_path / "short.lib"
+    liberty.write_text(text)
+    corner, path = header(tmp_path, name)
+    cases = pulsecheck.run(C2RN, corner.vdd, liberty, path, NETLIST, tmp_path / "run", slews=[0, 3, 6], load_count=1)
+    assert len(cases) == 6
+    assert min(case.off(corner.vdd) for case in cases) > 90

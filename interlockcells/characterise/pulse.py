@@ -156,13 +156,16 @@ def worst(brackets: list[Bracket]) -> Bracket:
     return max(brackets, key=lambda bracket: bracket.resets)
 
 
+# The reset is only complete once the output has fallen far enough for its own feedback
+# to hold the internal node, so the width grows with the load. Liberty's min_pulse_width
+# has no load axis, so it is taken at the largest load, which covers every smaller one.
 def liberty_points(cell: str) -> list[Point]:
-    return [Point(slew, deck.loads(cell)[0]) for slew in deck.SLEWS]
+    return [Point(slew, deck.loads(cell)[-1]) for slew in deck.SLEWS]
 
 
 def load_point(cell: str) -> Point:
-    """The largest load at the fastest slew, for the design note, not the Liberty."""
-    return Point(deck.SLEWS[0], deck.loads(cell)[-1])
+    """The smallest load at the fastest slew, for the design note, not the Liberty."""
+    return Point(deck.SLEWS[0], deck.loads(cell)[0])
 
 
 def liberty_widths(function: Function, result: PulseResult) -> list[PulseWidth]:

@@ -64,7 +64,7 @@ The tools must be on PATH.
 
 Characterisation runs one ngspice process for each cell and corner, which loads the models once and sets each of its points by `alter`. On 2 CPUs it takes 0.18 s of ngspice CPU a transient point, model loading included, against 1.07 s for the earlier sweep of one process an edge (both measured one after the other on the same machine; see Budgets in the characterisation note). Its max step follows the library's fastest output edge and is held to the reference step by a test on a committed run.
 
-c2_1, c2p_1 and c2rn_1 are drawn by one c2 family generator (`interlockcells/cells/c2.py`), 6 sites (15.01 um2), 5 sites (12.51 um2) and 7 sites (17.52 um2) wide, and pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst`, `doc/c2p_1.rst`, `doc/c2rn_1.rst` and `doc/characterisation.rst`. c2rn_1's RESET_B has its delay arcs and a minimum pulse width in the Liberty. The core widths (0.42 um in c2_1, 0.55 um nfets and 0.84 um pfets in c2p_1, 0.50 and 0.55 um in c2rn_1) come from a width study at tt, ss and 0.4 V (`make widths`), and c2p_1 now comes within 1.2% of sky130_fd_sc_hd__o21a_1 fed back at ss 0.4 V in delay and leakage, where it was three times slower. Their Liberty is a statetable model characterised on the extracted netlist, and `cells/*.v` take their `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.50 times larger. Two planted faults swap c2p_1's inputs, in the layout's labels (caught by lvs) and in the generator and schematic together (caught by logic).
+c2_1, c2p_1 and c2rn_1 are drawn by one c2 family generator (`interlockcells/cells/c2.py`), 6 sites (15.01 um2), 5 sites (12.51 um2) and 7 sites (17.52 um2) wide, and pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss; see `doc/c2_1.rst`, `doc/c2p_1.rst`, `doc/c2rn_1.rst` and `doc/characterisation.rst`. c2rn_1's RESET_B has its delay arcs and a minimum pulse width in the Liberty, taken with Y at its max_capacitance because the reset needs longer into a larger load. The core widths (0.42 um in c2_1, 0.55 um nfets and 0.84 um pfets in c2p_1, 0.50 and 0.55 um in c2rn_1) come from a width study at tt, ss and 0.4 V (`make widths`), and c2p_1 now comes within 1.2% of sky130_fd_sc_hd__o21a_1 fed back at ss 0.4 V in delay and leakage, where it was three times slower. Their Liberty is a statetable model characterised on the extracted netlist, and `cells/*.v` take their `specify` delays from it. Beside sky130_fd_sc_hd__maj3_1 with its output fed back, c2_1 is faster and takes less energy at 1.8 V and 0.4 V, and it is 1.50 times larger. Two planted faults swap c2p_1's inputs, in the layout's labels (caught by lvs) and in the generator and schematic together (caught by logic).
 
 c2_2 is c2_1 with a two-finger output inverter, drawn by the same generator through its drive parameter, 7 sites (17.52 um2), with a Liberty whose loads run to twice c2_1's (`doc/c2_2.rst`). c2wk_1, the C-element held by a weak feedback inverter, is sized by a DC contest of its writing stacks against its keeper at 0.4 V (`python -m interlockcells.characterise.keeper`): two series pairs of 0.55 um hvt fingers and a keeper of four 0.42 um devices in series on each side give the writing stack 2.93 times the keeper's current at tt and 4.07 at ss in the worst write. It is 6 sites (15.01 um2), drawn by `interlockcells/cells/c2wk.py`, and is written down to 0.14 V at tt and ss; it is not writable at 0.4 V at the skewed sf and fs corners (see `doc/c2wk_1.rst`). mutex2_1 is 6 sites (15.01 um2): a cross-coupled NAND latch with a Seitz filter, whose two halves are one drawing turned through 180 degrees (`doc/mutex2_1.rst`). All six cells pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in signoff at tt and ss, and every state of each holds within 1.02% of the supply for 50 ms at 0.4 V (`doc/retention.rst`).
 
