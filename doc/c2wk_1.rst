@@ -202,8 +202,9 @@ The locked corners are tt and ss. At the skewed corners the ratioed write
 fails at 0.4 V (``--skewed``): at sf 25 C the pull-up carries 4.1 pA
 against the keeper's 886 pA when Y = 0 is written (ratio 0.005), and at fs
 25 C the pull-down carries 9.3 pA against 886 pA when Y = 1 is written
-(ratio 0.010). c2wk_1 must not be used at 0.4 V where the process may be
-skewed. The other C-elements of the library are not ratioed and switch at
+(ratio 0.010). At sf 25 C 1.8 V Y = 0 is not written either, and at -40 C
+neither tt nor ss writes it. c2wk_1 must not be used where the process may
+be skewed, at any supply, or at -40 C. The other C-elements of the library are not ratioed and switch at
 every corner.
 
 Against the other C-element styles at 0.4 V tt (delay, energy, mean

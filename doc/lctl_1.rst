@@ -159,8 +159,11 @@ pairs above are reached by the model walk from reset.
 Circuit
 -------
 
-The schematic is ``cells/lctl_1.cdl``. Each side is the static symmetric
-C-element of c2rn_1 with its reset, and the outputs are NOR gates:
+The schematic is ``cells/lctl_1.cdl``. Each side is built as the symmetric
+C-element of c2rn_1 with its reset, and the outputs are NOR gates. It is not
+static in every state: with AIN = 1, ROUT = 0 and RIN = 0, ``xa`` has no
+path to either rail, so that state is held by charge alone and the schematic
+fails the hold row. Its nodes are:
 
 - ``xa`` stores NOT AIN. Its pull-down (AIN rising) is RIN and LT in series,
   or the feedback ``a`` in series with RIN or LT. Its pull-up (AIN falling)
@@ -369,7 +372,8 @@ Open items
   two-row arc of the statetable (RIN to AIN, then AIN to ROUT), which the
   characterisation's one-row edges do not yet follow.
 - The hold bench (``hold_lctl_1``) is not written. Its cases are the table
-  of stable states above, probed on ``xa`` and ``xb``.
+  of stable states above, probed on ``xa`` and ``xb``. The schematic fails
+  that row in the state AIN = 1, ROUT = 0 with RIN = 0, where ``xa`` floats.
 - The shortest LT pulse must be held against the minimum open time of the
   block's latches (``sky130_fd_sc_hd__dlxtp_1``), and LT's drive against a
   word of them. Neither is checked yet.
