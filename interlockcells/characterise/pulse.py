@@ -367,15 +367,21 @@ def job(function: Function, corner: Corner, netlist: Path, options: str,
 
 
 def session_deck(job: PulseJob) -> str:
-    function, corner = job.function, job.corner
+    corner = job.corner
+    return cell_deck(job.function, f"{corner.label} {job.name}",
+                     deck_header(corner.process, corner.temperature, job.options), job.netlist, corner.vdd)
+
+
+def cell_deck(function: Function, title: str, header: str, netlist: Path, vdd: float) -> str:
+    """The cell with its supplies, a pwl source on each input and a load on each output, for alter."""
     lines = [
-        f"* {function.cell} {corner.label} {job.name}",
-        deck_header(corner.process, corner.temperature, job.options),
-        f'.include "{Path(job.netlist).resolve()}"',
-        f"VPWR vpwr 0 {corner.vdd:g}",
-        f"VPB vpb 0 {corner.vdd:g}",
+        f"* {function.cell} {title}",
+        header,
+        f'.include "{Path(netlist).resolve()}"',
+        f"VPWR vpwr 0 {vdd:g}",
+        f"VPB vpb 0 {vdd:g}",
         *(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in function.inputs),
-        deck.instance(function, job.netlist),
+        deck.instance(function, netlist),
         *(f"{deck.load_name(output).capitalize()} {output.lower()} 0 {deck.QUIET_LOAD * 1e-12:.6e}"
           for output in function.outputs),
         ".end",

@@ -97,23 +97,6 @@ def loads(cell: str, max_load: float) -> list[float]:
 
 # TRIALS
 
-def session_deck(function: Function, header: Path, netlist: Path, vdd: float) -> str:
-    lines = [
-        f"* {function.cell} pulse width at every load",
-        f'.include "{Path(header).resolve()}"',
-        f'.include "{Path(netlist).resolve()}"',
-        f"VPWR vpwr 0 {vdd:g}",
-        f"VPB vpb 0 {vdd:g}",
-        *(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in function.inputs),
-        deck.instance(function, netlist),
-        *(f"{deck.load_name(output).capitalize()} {output.lower()} 0 {deck.QUIET_LOAD * 1e-12:.6e}"
-          for output in function.outputs),
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def judge(trial: pulse.Trial, width: float, held: float, vdd: float) -> None:
     """The output held its state before the pulse, and the pulse was the width asked."""
     if abs(trial.held - held) > STATE_TOLERANCE * vdd:
@@ -134,7 +117,8 @@ def run(function: Function, vdd: float, liberty: Path, header: Path, netlist: Pa
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "deck.sp"
     try:
-        deck_path.write_text(session_deck(function, header, netlist, vdd))
+        deck_path.write_text(pulse.cell_deck(function, "pulse width at every load", f'.include "{Path(header).resolve()}"',
+                                             netlist, vdd))
     except deck.DeckError as error:
         raise CheckError(str(error)) from None
 
